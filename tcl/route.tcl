@@ -1,0 +1,114 @@
+namespace eval polder {
+    variable grid 0.005
+    variable pad {0.105 0.155}
+}
+
+proc polder::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc polder::area {x0 y0 x1 y1} {
+    set xs [lsort -real [list [snap $x0] [snap $x1]]]
+    set ys [lsort -real [list [snap $y0] [snap $y1]]]
+    box values [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]
+}
+
+proc polder::rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# a wire of width w along a list of points, with square ends
+proc polder::wire {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        if {$x1 eq {}} {
+            break
+        }
+        if {abs($x0 - $x1) > 1e-9 && abs($y0 - $y1) > 1e-9} {
+            error "polder: wire segment ($x0 $y0) to ($x1 $y1) is not Manhattan"
+        }
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+# via1 centred on x y; its pads take the endcap enclosure above and below, so vias on adjacent tracks clear
+proc polder::via1 {x y} {
+    variable pad
+    lassign $pad px py
+    rect metal1 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect metal2 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc polder::mark {name layer x y} {
+    area $x $y $x $y
+    label $name c $layer
+}
+
+proc polder::terminal {name layer x0 y0 x1 y1 {use signal}} {
+    rect $layer $x0 $y0 $x1 $y1
+    area $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    port use $use
+    port class [expr {$use eq "signal" ? "input" : "inout"}]
+    select clear
+}
+
+# the VSS and VDD rails and the VBN track, across the whole width
+proc polder::rails {width} {
+    set height [spec::height]
+    set rail [spec::get rail width_um]
+    terminal VSS metal1 0 0 $width $rail ground
+    terminal VDD metal1 0 [expr {$height - $rail}] $width $height power
+    set centre [spec::get vbn center_um]
+    set half [expr {[spec::get vbn width_um] / 2.0}]
+    terminal VBN metal2 0 [expr {$centre - $half}] $width [expr {$centre + $half}] signal
+    port class inout
+}
+
+# x of vertical track n (Metal2 pin tracks, offset 0)
+proc polder::track {n} {
+    return [snap [expr {$n * [spec::get site_um] * [spec::get pin pitch_sites]}]]
+}
+
+# a signal pin on Metal2 track n, from y0 up; returns its centre
+proc polder::pin {name n y0 {direction input}} {
+    set x [track $n]
+    set half [expr {[spec::get pin width_um] / 2.0}]
+    set y1 [expr {$y0 + [spec::get pin length_um]}]
+    terminal $name metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    select area label
+    port class $direction
+    select clear
+    return [list $x [expr {($y0 + $y1) / 2.0}]]
+}
+
+# a closed tap ring on the centre line of the box x0 y0 x1 y1
+proc polder::ring {kind x0 y0 x1 y1} {
+    switch -- $kind {
+        ptap { set contact psc; set diffusion psd }
+        ntap { set contact nsc; set diffusion nsd }
+        default { error "polder: ring kind $kind is neither ptap nor ntap" }
+    }
+    set width [spec::get ring width_um]
+    set half [expr {$width / 2.0}]
+    set core [expr {$half - 0.07}]
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect $diffusion [expr {$a0 - $half}] [expr {$b0 - $half}] [expr {$a1 + $half}] [expr {$b1 + $half}]
+    }
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect metal1 [expr {$a0 - $core}] [expr {$b0 - $core}] [expr {$a1 + $core}] [expr {$b1 + $core}]
+    }
+    # contacts stop short of the corners, where the kit's own ring has none either
+    set gap 0.3
+    rect $contact [expr {$x0 - $core}] [expr {$y0 + $gap}] [expr {$x0 + $core}] [expr {$y1 - $gap}]
+    rect $contact [expr {$x1 - $core}] [expr {$y0 + $gap}] [expr {$x1 + $core}] [expr {$y1 - $gap}]
+    rect $contact [expr {$x0 + $gap}] [expr {$y0 - $core}] [expr {$x1 - $gap}] [expr {$y0 + $core}]
+    rect $contact [expr {$x0 + $gap}] [expr {$y1 - $core}] [expr {$x1 - $gap}] [expr {$y1 + $core}]
+}
