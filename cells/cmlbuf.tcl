@@ -6,10 +6,10 @@ proc polder::family::cmlbuf_sizes {drive} {
         1 {
             return {
                 pair {w 5.0 l 0.13 nf 8}
-                tail {w 2.0 l 0.5 nf 10}
-                sink {w 2.0 l 0.5 nf 1}
-                load {w 0.5 l 6.2}
-                shift {w 0.5 l 9.4}
+                tail {w 7.0 l 1.0 nf 16}
+                sink {w 7.0 l 1.0 nf 1}
+                load {w 1.0 l 14.3}
+                shift {w 0.5 l 12.5}
             }
         }
     }
@@ -47,7 +47,8 @@ proc polder::family::cmlbuf {drive guard} {
     set width [polder::family::sites [expr {$ring_x1 + 0.42}]]
     set ring_x1 [expr {$width - 0.42}]
     set pair_top [lindex [dict get $pair_a gate] 3]
-    set jog_y [expr {$pair_top + 0.18 + 0.125}]
+    set tail_top [lindex [dict get $tail box] 3]
+    set jog_y [expr {max($pair_top + 0.18, $tail_top + 0.1) + 0.155}]
     set ring_y1 [expr {$jog_y + 0.125 + 0.18 + 0.08 + 0.05}]
     if {$guard eq "full"} {
         polder::ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1
@@ -86,10 +87,13 @@ proc polder::family::cmlbuf {drive guard} {
     }
 
     # resistors above the ring
-    set res_y0 [expr {$ring_y1 + 0.15 + 0.5}]
     set load_l [dict get $size load l]
     set load_top [expr {$height - $rail - 0.4}]
     set load_y0 [expr {$load_top - $load_l - 0.86}]
+    set res_y0 $load_y0
+    if {$res_y0 < $ring_y1 + 0.65} {
+        error "polder: cmlbuf_x$drive loads are too long for the cell height"
+    }
     set outer_n [expr {$ring_x0 + 0.15 + 0.6}]
     set outer_p [expr {$ring_x1 - 0.15 - 0.6}]
     set drain_n [polder::family::centre [dict get $pair_a drain]]

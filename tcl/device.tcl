@@ -57,21 +57,40 @@ proc polder::mos {kind w l nf x y flip} {
     variable via_share
     check_size $kind $w $l
 
-    # the straps need two via bands with Metal2 space between them
+    # two via bands, each at most via_share of the contact, with Metal2 space between their pads;
+    # a single finger has its source and drain in separate columns, so its bands may overlap
     set contact [expr {$w - 0.15}]
-    set band [expr {$contact * $via_share / 100.0}]
-    set gap [expr {$w - 0.35 - 2 * $band}]
-    if {$band < 0.19 || $gap < 0.21} {
-        error "polder: $kind finger width $w um is too narrow for separate source and drain straps (1.0 um or more)"
+    set band [expr {min($contact * $via_share / 100.0, ($w - 0.65) / 2.0)}]
+    set share [expr {int(floor(100.0 * $band / $contact))}]
+    if {$nf == 1 && $share * $contact / 100.0 < 0.19} {
+        # one finger: the bands sit in separate columns and may overlap, but a via band
+        # over the whole contact pushes its Metal1 endcap into the gate bar's space
+        set share [expr {int(ceil(100.0 * 0.19 / $contact))}]
+        if {$share > 90} {
+            error "polder: $kind finger width $w um is too narrow for a via on each terminal"
+        }
+    }
+    set band [expr {$contact * $share / 100.0}]
+    if {$band < 0.19} {
+        error "polder: $kind finger width $w um is too narrow for separate source and drain straps"
     }
     set name [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf m 1 \
         topc 1 botc 0 conn_gates 1 guard 0 viagate 0 \
-        viasrc -$via_share viadrn +$via_share]
+        viasrc -$share viadrn +$share]
+
+    # the PMOS generator draws its own NWell 0.31 um around the diffusion
+    if {$kind eq "sg13_lv_pmos"} {
+        set margin_x 0.31
+        set margin_y 0.31
+    } else {
+        set margin_x 0.0
+        set margin_y 0.18
+    }
 
     # bounding box, lower left at x y
     set pitch [expr {$l + 0.38}]
-    set width [expr {0.3 + $nf * $pitch}]
-    set height [expr {$w + 0.55}]
+    set width [expr {0.3 + $nf * $pitch + 2 * $margin_x}]
+    set height [expr {$w + $margin_y + 0.37}]
     area $x $y $x $y
     set orient [expr {$flip ? "v" : "0"}]
     set instance [getcell $name $orient]
@@ -83,29 +102,38 @@ proc polder::mos {kind w l nf x y flip} {
     }
 
     # local y, measured up from the box for an upright device
-    set diff [list 0.18 [expr {0.18 + $w}]]
-    set top_band [list [expr {0.18 + $w - 0.175 - $band}] [expr {0.18 + $w - 0.175}]]
-    set bottom_band [list [expr {0.355}] [expr {0.355 + $band}]]
-    set gate [list [expr {0.18 + $w + 0.14}] [expr {0.18 + $w + 0.30}]]
+    set bottom $margin_y
+    set top [expr {$margin_y + $w}]
+    set diff [list $bottom $top]
+    # the straps cover the generator's via pads, which reach 0.045 um past the vias
+    set top_band [list [expr {$top - 0.175 - $band - 0.045}] [expr {$top - 0.175 + 0.045}]]
+    set bottom_band [list [expr {$bottom + 0.175 - 0.045}] [expr {$bottom + 0.175 + $band + 0.045}]]
+    set gate [list [expr {$top + 0.14}] [expr {$top + 0.30}]]
     set place [list apply {{y height flip local} {
         if {$flip} { return [expr {$y + $height - $local}] }
         return [expr {$y + $local}]
     }} $y $height $flip]
 
     # source columns are even, drain columns odd
-    set first [expr {$x + 0.15}]
+    set left [expr {$x + $margin_x}]
+    set right [expr {$x + $width - $margin_x}]
+    set first [expr {$left + 0.15}]
     set source_x [list [expr {$first - 0.1}] [expr {$first + 2 * ($nf / 2) * $pitch + 0.1}]]
     set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
     set drain_x [list [expr {$first + $pitch - 0.1}] [expr {$first + $last_drain * $pitch + 0.1}]]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [snap [expr {$first + $k * $pitch}]]
+    }
 
-    set result [dict create instance $instance kind $kind w $w l $l nf $nf \
-        box [list $x $y [expr {$x + $width}] [expr {$y + $height}]]]
-    foreach {key xs ys} [list diff [list $x [expr {$x + $width}]] $diff \
-                             gate [list [expr {$x + 0.15}] [expr {$x + $width - 0.15}]] $gate \
+    set result [dict create instance $instance kind $kind w $w l $l nf $nf flip $flip columns $columns \
+        box [lmap v [list $x $y [expr {$x + $width}] [expr {$y + $height}]] {snap $v}]]
+    foreach {key xs ys} [list diff [list $left $right] $diff \
+                             gate [list [expr {$left + 0.15}] [expr {$right - 0.15}]] $gate \
                              source $source_x $bottom_band drain $drain_x $top_band] {
         set y0 [{*}$place [lindex $ys 0]]
         set y1 [{*}$place [lindex $ys 1]]
-        dict set result $key [list [lindex $xs 0] [expr {min($y0, $y1)}] [lindex $xs 1] [expr {max($y0, $y1)}]]
+        dict set result $key [lmap v [list [lindex $xs 0] [expr {min($y0, $y1)}] [lindex $xs 1] [expr {max($y0, $y1)}]] {snap $v}]
     }
 
     # straps over the via bands, widened where one column alone would miss the Metal2 minimum area
@@ -116,7 +144,7 @@ proc polder::mos {kind w l nf x y flip} {
             set grow [expr {($need - ($sx1 - $sx0)) / 2.0}]
             set sx0 [expr {$sx0 - $grow}]
             set sx1 [expr {$sx1 + $grow}]
-            dict set result $key [list $sx0 $sy0 $sx1 $sy1]
+            dict set result $key [lmap v [list $sx0 $sy0 $sx1 $sy1] {snap $v}]
         }
         rect metal2 $sx0 $sy0 $sx1 $sy1
     }
@@ -138,8 +166,8 @@ proc polder::resistor {kind w l x y} {
     }
     set centre [expr {$x + $w / 2.0}]
     return [dict create instance $instance kind $kind w $w l $l \
-        box [list $x $y [expr {$x + $width}] [expr {$y + $height}]] \
-        t1 [list $centre [expr {$y + $l + 0.67}]] t2 [list $centre [expr {$y + 0.19}]]]
+        box [lmap v [list $x $y [expr {$x + $width}] [expr {$y + $height}]] {snap $v}] \
+        t1 [lmap v [list $centre [expr {$y + $l + 0.67}]] {snap $v}] t2 [lmap v [list $centre [expr {$y + 0.19}]] {snap $v}]]
 }
 
 # a tap patch of w by l um, contacted and covered by Metal1

@@ -23,6 +23,7 @@ proc polder::rect {layer x0 y0 x1 y1} {
 # a wire of width w along a list of points, with square ends
 proc polder::wire {layer width points} {
     set half [expr {$width / 2.0}]
+    set points [lmap value $points {snap $value}]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
         if {$x1 eq {}} {
             break
@@ -35,10 +36,16 @@ proc polder::wire {layer width points} {
     }
 }
 
-# via1 centred on x y; its pads take the endcap enclosure above and below, so vias on adjacent tracks clear
-proc polder::via1 {x y} {
+# via1 centred on x y; its pads take the endcap enclosure above and below (left and right when
+# horizontal), so vias on adjacent tracks clear
+proc polder::via1 {x y {direction vertical}} {
     variable pad
     lassign $pad px py
+    if {$direction eq "horizontal"} {
+        lassign $pad py px
+    }
+    set x [snap $x]
+    set y [snap $y]
     rect metal1 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
     rect metal2 [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -99,6 +106,9 @@ proc polder::ring {kind x0 y0 x1 y1} {
     set width [spec::get ring width_um]
     set half [expr {$width / 2.0}]
     set core [expr {$half - 0.07}]
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$x0 - $half - 0.24}] [expr {$y0 - $half - 0.24}] [expr {$x1 + $half + 0.24}] [expr {$y1 + $half + 0.24}]
+    }
     foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
         rect $diffusion [expr {$a0 - $half}] [expr {$b0 - $half}] [expr {$a1 + $half}] [expr {$b1 + $half}]
     }
@@ -111,4 +121,96 @@ proc polder::ring {kind x0 y0 x1 y1} {
     rect $contact [expr {$x1 - $core}] [expr {$y0 + $gap}] [expr {$x1 + $core}] [expr {$y1 - $gap}]
     rect $contact [expr {$x0 + $gap}] [expr {$y0 - $core}] [expr {$x1 - $gap}] [expr {$y0 + $core}]
     rect $contact [expr {$x0 + $gap}] [expr {$y1 - $core}] [expr {$x1 - $gap}] [expr {$y1 + $core}]
+}
+
+# A routing channel: each net gets a horizontal Metal1 track, and every riser is a
+# Metal2 line from its start (outside the channel) to its net's track, with a via there.
+# Where a riser from below and one from above share an x, the lower one's net takes the
+# lower track; the tracks follow the given order otherwise.
+# risers: list of {net x y}. Returns a dict of net -> track y.
+proc polder::channel {y0 pitch nets risers} {
+    foreach riser $risers {
+        if {[lindex $riser 0] ni $nets} {
+            error "polder: riser of [lindex $riser 0] has no track"
+        }
+    }
+    set middle [expr {$y0 + [llength $nets] * $pitch / 2.0}]
+
+    # order constraints from risers that share an x
+    set below {}
+    foreach net $nets {
+        dict set below $net {}
+    }
+    foreach a $risers {
+        foreach b $risers {
+            lassign $a net_a xa ya
+            lassign $b net_b xb yb
+            if {$net_a eq $net_b || abs($xa - $xb) >= 0.5 - 1e-6} {
+                continue
+            }
+            if {($ya < $middle) == ($yb < $middle)} {
+                error "polder: risers of $net_a and $net_b enter the channel from one side at x $xa and $xb"
+            }
+            if {$ya < $middle} {
+                dict lappend below $net_b $net_a
+            }
+        }
+    }
+
+    # tracks bottom up, in the given order where the constraints leave a choice
+    set order {}
+    set left $nets
+    while {[llength $left] > 0} {
+        set found {}
+        foreach net $left {
+            set ready 1
+            foreach lower [dict get $below $net] {
+                if {$lower ni $order} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                set found $net
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "polder: no track order suits the risers of [join $left {, }]"
+        }
+        lappend order $found
+        set left [lsearch -all -inline -not -exact $left $found]
+    }
+
+    set tracks {}
+    set i 0
+    foreach net $order {
+        dict set tracks $net [snap [expr {$y0 + ($i + 0.5) * $pitch}]]
+        incr i
+    }
+    # risers of one net closer than a via pitch share one via and a Metal2 bridge
+    foreach net $order {
+        set track [dict get $tracks $net]
+        set xs {}
+        foreach riser $risers {
+            lassign $riser name x y
+            if {$name eq $net} {
+                wire metal2 0.24 [list $x $y $x $track]
+                lappend xs $x
+            }
+        }
+        set xs [lsort -real $xs]
+        set last {}
+        foreach x $xs {
+            if {$last ne {} && $x - $last < 0.5} {
+                rect metal2 [expr {$last - 0.12}] [expr {$track - 0.155}] [expr {$x + 0.12}] [expr {$track + 0.155}]
+                continue
+            }
+            via1 $x $track
+            set last $x
+        }
+        if {[llength $xs] > 1} {
+            wire metal1 0.2 [list [lindex $xs 0] $track [lindex $xs end] $track]
+        }
+    }
+    return $tracks
 }
