@@ -67,12 +67,15 @@ proc polder::terminal {name layer x0 y0 x1 y1 {use signal}} {
     select clear
 }
 
-# the VSS and VDD rails and the VBN track, across the whole width
-proc polder::rails {width} {
+# the VSS and VDD rails and, unless told no_vbn, the VBN track, across the whole width
+proc polder::rails {width {vbn vbn}} {
     set height [spec::height]
     set rail [spec::get rail width_um]
     terminal VSS metal1 0 0 $width $rail ground
     terminal VDD metal1 0 [expr {$height - $rail}] $width $height power
+    if {$vbn eq "no_vbn"} {
+        return
+    }
     set centre [spec::get vbn center_um]
     set half [expr {[spec::get vbn width_um] / 2.0}]
     terminal VBN metal2 0 [expr {$centre - $half}] $width [expr {$centre + $half}] signal

@@ -1,0 +1,3 @@
+* tapguard
+.subckt tapguard VDD VSS
+.ends tapguard
