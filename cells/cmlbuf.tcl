@@ -50,11 +50,7 @@ proc polder::family::cmlbuf {drive guard} {
     set tail_top [lindex [dict get $tail box] 3]
     set jog_y [expr {max($pair_top + 0.18, $tail_top + 0.1) + 0.155}]
     set ring_y1 [expr {$jog_y + 0.125 + 0.18 + 0.08 + 0.05}]
-    if {$guard eq "full"} {
-        polder::ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1
-    } else {
-        polder::tap ptap1 0.6 0.6 [expr {$ring_x0 - 0.15}] [expr {$ring_y0 - 0.15}]
-    }
+    polder::guard ptap $guard $ring_x0 $ring_y0 $ring_x1 $ring_y1
     polder::rails $width
 
     # gates on VBN

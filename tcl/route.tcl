@@ -217,3 +217,26 @@ proc polder::channel {y0 pitch nets risers} {
     }
     return $tracks
 }
+
+# Guard of a device group: with guard full a closed tap ring; with guard none the same Metal1
+# frame, so the cell is wired alike, over tap patches along its lower edge no further apart than
+# the latch-up distance allows
+proc polder::guard {kind guard x0 y0 x1 y1} {
+    if {$guard eq "full"} {
+        ring $kind $x0 $y0 $x1 $y1
+        return
+    }
+    set core [expr {[spec::get ring width_um] / 2.0 - 0.07}]
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1  $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect metal1 [expr {$a0 - $core}] [expr {$b0 - $core}] [expr {$a1 + $core}] [expr {$b1 + $core}]
+    }
+    set tap [expr {[spec::get ring width_um] + 0.7}]
+    set count [expr {int(ceil(($x1 - $x0) / [spec::get ring latchup_distance_um])) + 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $i * ($x1 - $x0) / ($count - 1)}]
+        set y [expr {$kind eq "ptap" ? $y0 : $y1}]
+        set cx [expr {min(max($x, $x0 + $tap / 2.0 - 0.15), $x1 - $tap / 2.0 + 0.15)}]
+        device [expr {$kind eq "ptap" ? "ptap1" : "ntap1"}] -w $tap -l [spec::get ring width_um] \
+            -at [list [expr {$cx - $tap / 2.0}] [expr {$y - [spec::get ring width_um] / 2.0}]]
+    }
+}
