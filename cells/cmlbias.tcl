@@ -23,7 +23,7 @@ proc polder::family::cmlbias {drive guard} {
     }
     set x [expr {0.42 + 0.15 + 0.8}]
     foreach {name size flip} $nmos {
-        set device($name) [polder::device sg13_lv_nmos {*}[options $size] -at [list $x [expr {$flip ? $flip_y : $up_y}]] -flip $flip]
+        set device($name) [polder::device sg13_lv_nmos {*}[polder::options $size] -at [list $x [expr {$flip ? $flip_y : $up_y}]] -flip $flip]
         set x [expr {[lindex [dict get $device($name) box] 2] + $gap}]
     }
     set nmos_x1 [expr {$x - $gap + 0.8 + 0.15}]
@@ -53,7 +53,7 @@ proc polder::family::cmlbias {drive guard} {
     set pmos_y [expr {$pmos_top - $tallest - 0.68}]
     set x [expr {0.42 + 0.15 + 0.6}]
     foreach {name size} $pmos {
-        set device($name) [polder::device sg13_lv_pmos {*}[options $size] -at [list $x $pmos_y] -flip 1]
+        set device($name) [polder::device sg13_lv_pmos {*}[polder::options $size] -at [list $x $pmos_y] -flip 1]
         set x [expr {[lindex [dict get $device($name) box] 2] - 0.62 + 1.0}]
     }
     set pmos_x1 [expr {$x - 1.0 + 0.62 + 0.6 + 0.15}]
@@ -69,10 +69,10 @@ proc polder::family::cmlbias {drive guard} {
     }
     set x $bank_x
     foreach {name size} $resistors {
-        set device($name) [polder::device rppd {*}[options $size] -at [list $x 1.9]]
+        set device($name) [polder::device rppd {*}[polder::options $size] -at [list $x 1.9]]
         set x [expr {$x + [dict get $size w] + 1.2}]
     }
-    set width [sites [expr {$x - 1.2 + 1.0}]]
+    set width [polder::sites [expr {$x - 1.2 + 1.0}]]
     if {$guard eq "full"} {
         polder::ring ptap {*}$ring_n
         polder::ring ntap {*}$ring_p
@@ -138,13 +138,13 @@ proc polder::family::cmlbias {drive guard} {
     set risers {}
     foreach {name gate drain} {startup_pull startup pbias replica replica_gate replica_drain ota_a reference ota_mirror ota_b replica_gate pbias} {
         set d $device($name)
-        lappend risers [gate_riser $d $gate]
+        lappend risers [polder::gate_riser $d $gate]
         lassign [dict get $d drain] - ey0 - ey1
         lappend risers [list $drain [lindex [dict get $d columns] 1] [expr {($ey0 + $ey1) / 2.0}]]
     }
     foreach {name gate drain} {startup_up VSS startup mirror_a ota_mirror ota_mirror mirror_b ota_mirror pbias source_rep pbias replica_gate source_ref pbias reference source_vbn pbias VBN comp pbias {}} {
         set d $device($name)
-        lappend risers [gate_riser $d $gate]
+        lappend risers [polder::gate_riser $d $gate]
         if {$drain ne {}} {
             lassign [dict get $d drain] - ey0 - ey1
             set columns [dict get $d columns]
@@ -177,18 +177,4 @@ proc polder::family::cmlbias {drive guard} {
     set nets {VSS startup pbias replica_gate replica_drain VBN reference ota_mirror}
     polder::channel $channel_y0 0.52 $nets $risers
     return $width
-}
-
-# a riser from a gate bar, with its via: over the first source column, or over the
-# first finger where the gate is long enough to keep it clear of the columns
-proc polder::family::gate_riser {device net} {
-    set columns [dict get $device columns]
-    lassign [dict get $device gate] - gy0 - gy1
-    set x [lindex $columns 0]
-    if {[dict get $device l] >= 1.0} {
-        set x [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
-    }
-    set y [expr {($gy0 + $gy1) / 2.0}]
-    polder::via1 $x $y horizontal
-    return [list $net $x $y]
 }

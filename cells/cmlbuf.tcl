@@ -31,20 +31,20 @@ proc polder::family::cmlbuf {drive guard} {
 
     # nmos row, left to right
     set x [expr {$ring_x0 + 0.15 + 0.6 + 0.8}]
-    set sink_n [polder::device sg13_lv_nmos {*}[polder::family::options [dict get $size sink]] -at [list $x $flip_y] -flip 1]
+    set sink_n [polder::device sg13_lv_nmos {*}[polder::options [dict get $size sink]] -at [list $x $flip_y] -flip 1]
     set x [expr {[lindex [dict get $sink_n box] 2] + $gap}]
-    set pair_a [polder::device sg13_lv_nmos {*}[polder::family::options [dict get $size pair]] -at [list $x $pair_y]]
+    set pair_a [polder::device sg13_lv_nmos {*}[polder::options [dict get $size pair]] -at [list $x $pair_y]]
     set x [expr {[lindex [dict get $pair_a box] 2] + $gap}]
-    set tail [polder::device sg13_lv_nmos {*}[polder::family::options [dict get $size tail]] -at [list $x $flip_y] -flip 1]
+    set tail [polder::device sg13_lv_nmos {*}[polder::options [dict get $size tail]] -at [list $x $flip_y] -flip 1]
     set x [expr {[lindex [dict get $tail box] 2] + $gap}]
-    set pair_b [polder::device sg13_lv_nmos {*}[polder::family::options [dict get $size pair]] -at [list $x $pair_y]]
+    set pair_b [polder::device sg13_lv_nmos {*}[polder::options [dict get $size pair]] -at [list $x $pair_y]]
     set x [expr {[lindex [dict get $pair_b box] 2] + $gap}]
-    set sink_p [polder::device sg13_lv_nmos {*}[polder::family::options [dict get $size sink]] -at [list $x $flip_y] -flip 1]
+    set sink_p [polder::device sg13_lv_nmos {*}[polder::options [dict get $size sink]] -at [list $x $flip_y] -flip 1]
     set row_x1 [lindex [dict get $sink_p box] 2]
 
     # ring and width
     set ring_x1 [expr {$row_x1 + 0.8 + 0.6 + 0.15}]
-    set width [polder::family::sites [expr {$ring_x1 + 0.42}]]
+    set width [polder::sites [expr {$ring_x1 + 0.42}]]
     set ring_x1 [expr {$width - 0.42}]
     set pair_top [lindex [dict get $pair_a gate] 3]
     set tail_top [lindex [dict get $tail box] 3]
@@ -92,12 +92,12 @@ proc polder::family::cmlbuf {drive guard} {
     }
     set outer_n [expr {$ring_x0 + 0.15 + 0.6}]
     set outer_p [expr {$ring_x1 - 0.15 - 0.6}]
-    set drain_n [polder::family::centre [dict get $pair_a drain]]
-    set drain_p [polder::family::centre [dict get $pair_b drain]]
-    set shift_n [polder::device rppd {*}[polder::family::options [dict get $size shift]] -at [list [expr {$outer_n + 0.6}] $res_y0]]
-    set shift_p [polder::device rppd {*}[polder::family::options [dict get $size shift]] -at [list [expr {$outer_p - 0.6 - [dict get $size shift w]}] $res_y0]]
-    set load_n [polder::device rppd {*}[polder::family::options [dict get $size load]] -at [list [expr {$drain_n - [dict get $size load w] / 2.0}] $load_y0]]
-    set load_p [polder::device rppd {*}[polder::family::options [dict get $size load]] -at [list [expr {$drain_p - [dict get $size load w] / 2.0}] $load_y0]]
+    set drain_n [polder::centre [dict get $pair_a drain]]
+    set drain_p [polder::centre [dict get $pair_b drain]]
+    set shift_n [polder::device rppd {*}[polder::options [dict get $size shift]] -at [list [expr {$outer_n + 0.6}] $res_y0]]
+    set shift_p [polder::device rppd {*}[polder::options [dict get $size shift]] -at [list [expr {$outer_p - 0.6 - [dict get $size shift w]}] $res_y0]]
+    set load_n [polder::device rppd {*}[polder::options [dict get $size load]] -at [list [expr {$drain_n - [dict get $size load w] / 2.0}] $load_y0]]
+    set load_p [polder::device rppd {*}[polder::options [dict get $size load]] -at [list [expr {$drain_p - [dict get $size load w] / 2.0}] $load_y0]]
 
     # loads to VDD; their upper Metal2 pads need the minimum area
     foreach device [list $load_n $load_p] {
@@ -143,23 +143,4 @@ proc polder::family::cmlbuf {drive guard} {
         polder::wire metal1 0.25 [list $px $jog_y $gx $jog_y $gx $gy1]
     }
     return $width
-}
-
-proc polder::family::options {size} {
-    set options {}
-    dict for {key value} $size {
-        lappend options -$key $value
-    }
-    return $options
-}
-
-proc polder::family::centre {rect} {
-    lassign $rect x0 y0 x1 y1
-    return [expr {($x0 + $x1) / 2.0}]
-}
-
-# the smallest whole number of sites that holds x
-proc polder::family::sites {x} {
-    set site [polder::spec::get site_um]
-    return [polder::snap [expr {ceil($x / $site - 1e-9) * $site}]]
 }
