@@ -148,7 +148,7 @@ proc polder::channel {y0 pitch nets risers} {
         foreach b $risers {
             lassign $a net_a xa ya
             lassign $b net_b xb yb
-            if {$net_a eq $net_b || abs($xa - $xb) >= 0.5 - 1e-6} {
+            if {$net_a eq $net_b || abs($xa - $xb) >= 0.45 - 1e-6} {
                 continue
             }
             if {($ya < $middle) == ($yb < $middle)} {
@@ -190,7 +190,7 @@ proc polder::channel {y0 pitch nets risers} {
         dict set tracks $net [snap [expr {$y0 + ($i + 0.5) * $pitch}]]
         incr i
     }
-    # risers of one net closer than a via pitch share one via and a Metal2 bridge
+    # risers of one net closer than a riser pitch share one via and a Metal2 bridge
     foreach net $order {
         set track [dict get $tracks $net]
         set xs {}
@@ -204,7 +204,7 @@ proc polder::channel {y0 pitch nets risers} {
         set xs [lsort -real $xs]
         set last {}
         foreach x $xs {
-            if {$last ne {} && $x - $last < 0.5} {
+            if {$last ne {} && $x - $last < 0.45} {
                 rect metal2 [expr {$last - 0.12}] [expr {$track - 0.155}] [expr {$x + 0.12}] [expr {$track + 0.155}]
                 continue
             }
