@@ -9,7 +9,7 @@ proc polder::family::tapguard {drive guard} {
         error "polder: tapguard is a guard cell and has no unguarded form"
     }
     set height [polder::spec::height]
-    set width [sites 3.6]
+    set width [polder::sites 3.6]
     set middle [expr {$height / 2.0}]
 
     # ptap ring, its lower edge under the VSS rail

@@ -19,7 +19,7 @@ Findings
      - high
      - The headroom window left out the shifter's sink current, which also flows through the load. At ss_cold with a swing of 0.75 V, a shift d of 0.1 V and a sink of a quarter of the tail, V_tail = 1.08 - 0.19 - 0.10 - 0.75 = 0.04 V. A chain with quarter-tail sinks gave VGS_off of +42 mV at ss and +133 mV at ss_cold.
      - The window counts k x swing, and the sink carries at most 10% of the tail current. VGS_on is taken in triode at VDS = d + VGS_off. cmlbuf_x1 uses a sink of 1/16 of the tail, a 6.5 kOhm shifter and a 40 um input pair.
-     - The ``cmlbuf_x1_vgs_off`` and ``cmlbuf_x1_swing`` rows of dc_cmlbuf_x1 at tt, ss and ss_cold on the extracted netlist, judged by signoff. The sizing bench for a buffer and for the lower pair of a two-level stack is pending as ``todo:study:sizing``.
+     - The ``cmlbuf_x1_vgs_off`` and ``cmlbuf_x1_swing`` rows of dc_cmlbuf_x1 at tt, ss and ss_cold on the extracted netlist, judged by signoff. The sizing bench (benches/sizing, its table in doc/sizing.md) for a buffer and for the lower pair of a two-level stack at the same corners.
    * - R2
      - high
      - An rppd reference of (VDD - VGS) / R mirrored 98 to 144 uA at ss_cold for 200 uA at tt, over several diode sizes. The swing fell to 0.70 to 0.78 of its tt value where VGS_on is largest, VGS_off rose to +90 to +200 mV, and the tail current failed its 150 uA floor.
