@@ -51,13 +51,14 @@ proc polder::family::cmlbias {drive guard} {
         set tallest [expr {max($tallest, [dict get $size w])}]
     }
     set pmos_y [expr {$pmos_top - $tallest - 0.68}]
-    set x [expr {0.42 + 0.15 + 0.6}]
+    set ring_p_x0 [expr {[polder::spec::get edge nwell_um] + 0.15 + 0.24}]
+    set x [expr {$ring_p_x0 + 0.15 + 0.6}]
     foreach {name size} $pmos {
         set device($name) [polder::device sg13_lv_pmos {*}[polder::options $size] -at [list $x $pmos_y] -flip 1]
         set x [expr {[lindex [dict get $device($name) box] 2] - 0.62 + 1.0}]
     }
     set pmos_x1 [expr {$x - 1.0 + 0.62 + 0.6 + 0.15}]
-    set ring_p [list 0.42 [expr {$pmos_y - 0.45}] $pmos_x1 $ring_p_top]
+    set ring_p [list $ring_p_x0 [expr {$pmos_y - 0.45}] $pmos_x1 $ring_p_top]
 
     # rings and rails
     set bank_x [expr {max($nmos_x1, $pmos_x1) + 0.15 + 1.0}]

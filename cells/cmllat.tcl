@@ -6,7 +6,7 @@ proc polder::family::cmllat_sizes {drive} {
             return {
                 pair {w 5.0 l 0.13 nf 8}
                 hold {w 5.0 l 0.13 nf 8}
-                clock {w 5.0 l 0.13 nf 16}
+                clock {w 8.0 l 0.13 nf 10}
                 tail {w 7.0 l 1.0 nf 16}
                 sink {w 7.0 l 1.0 nf 1}
                 load {w 1.0 l 14.3}
@@ -32,16 +32,19 @@ proc polder::family::cmllat {drive guard} {
     set ring_y0 0.42
 
     # nmos row
+    # the two devices of each upper pair carry the storage nodes on their drains, so their
+    # diffusions stand the storage distance apart, not only the n+ spacing
+    set storage [polder::spec::get hardening storage_distance_um]
     set d [polder::row [expr {$ring_x0 + 0.15 + 0.8}] $gap $up_y $flip_y [list \
-        sink_n sg13_lv_nmos [dict get $size sink] 1 \
-        sample_a sg13_lv_nmos [dict get $size pair] 0 \
-        sample_b sg13_lv_nmos [dict get $size pair] 0 \
-        clock_a sg13_lv_nmos [dict get $size clock] 0 \
-        tail sg13_lv_nmos [dict get $size tail] 1 \
-        clock_b sg13_lv_nmos [dict get $size clock] 0 \
-        hold_a sg13_lv_nmos [dict get $size hold] 0 \
-        hold_b sg13_lv_nmos [dict get $size hold] 0 \
-        sink_p sg13_lv_nmos [dict get $size sink] 1]]
+        sink_n sg13_lv_nmos [dict get $size sink] 1 {} \
+        sample_a sg13_lv_nmos [dict get $size pair] 0 {} \
+        sample_b sg13_lv_nmos [dict get $size pair] 0 $storage \
+        clock_a sg13_lv_nmos [dict get $size clock] 0 {} \
+        tail sg13_lv_nmos [dict get $size tail] 1 {} \
+        clock_b sg13_lv_nmos [dict get $size clock] 0 {} \
+        hold_a sg13_lv_nmos [dict get $size hold] 0 {} \
+        hold_b sg13_lv_nmos [dict get $size hold] 0 $storage \
+        sink_p sg13_lv_nmos [dict get $size sink] 1 {}]]
     set top 0
     dict for {name device} $d {
         set top [expr {max($top, [lindex [dict get $device box] 3])}]

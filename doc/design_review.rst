@@ -44,7 +44,7 @@ Findings
      - high
      - rules/polder.drc ran its ring rules on the ``_ng`` twins and on ring_soft, which have no rings by design. CI would fail on a clean tree, and the ring and VBN faults could not be told apart.
      - The guard mode is recorded for each cell. On unhardened cells the ring rules run as a negative control that must report markers, and the ring fault is planted in a hardened cell.
-     - Not built yet. Pending as ``todo:rules:polder_drc``.
+     - ``make rules``, which runs rules/polder.drc on every cell with the guard mode that spec/template.json records for it, and its tests in tests/rules.test, among them a ring-less cell that shows no marker, which must fail. The ring fault is planted in cmllat_x1 and the VBN fault in the generator (faults ring_segment_removed and vbn_on_vss).
    * - R7
      - medium
      - The hand check Q = C x dV for upsets is low by about 1.8 at the 5/50 ps pulse, because the load returns about 5 fC against 6 fC of C x dV. It is low by about 9 at the 500 ps pulse, so it could not catch a factor of 2.
