@@ -18,14 +18,20 @@ proc polder::sites {x} {
     return [snap [expr {ceil($x / $site - 1e-9) * $site}]]
 }
 
-# devices in a row, left to right from x, each as {name kind size flip}, spaced by gap;
-# flipped devices sit at y_flip and upright ones at y_up. Returns a dict of name -> device.
+# devices in a row, left to right from x, each as {name kind size flip space}, where space is
+# the gap before the device ({} for gap); flipped devices sit at y_flip and upright ones at y_up.
+# Returns a dict of name -> device.
 proc polder::row {x gap y_up y_flip devices} {
     set placed {}
-    foreach {name kind size flip} $devices {
+    set first 1
+    foreach {name kind size flip space} $devices {
+        if {!$first} {
+            set x [expr {$x + ($space eq {} ? $gap : $space)}]
+        }
+        set first 0
         set device [device $kind {*}[options $size] -at [list $x [expr {$flip ? $y_flip : $y_up}]] -flip $flip]
         dict set placed $name $device
-        set x [expr {[lindex [dict get $device box] 2] + $gap}]
+        set x [lindex [dict get $device box] 2]
     }
     return $placed
 }
