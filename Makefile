@@ -4,9 +4,10 @@ KLAYOUT ?= klayout
 PYTHON ?= python3
 CONFIG := signoff/polder.toml
 CORNERS ?= tt ss ss_cold
-BENCHES ?= dc_cmlbuf_x1
+TCLSH ?= tclsh
+MEASURED ?= cmlbuf_x1
 
-.PHONY: cells lef drc lvs pex sim unit rules signoff pending test clean
+.PHONY: cells lef drc lvs pex sim views unit rules signoff pending test clean
 
 cells:
 	$(MAGIC) tools/build.tcl </dev/null > build.log 2>&1 || { grep '^build:' build.log; exit 1; }
@@ -19,11 +20,18 @@ lef: cells
 drc lvs pex:
 	$(SIGNOFF) run $(CONFIG) --only $@
 
+# the benches on the extracted netlists, the measured table, then datasheets and Verilog
 sim:
-	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
-		echo "== $$bench $$corner"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	done; done
+	CORNERS="$(CORNERS)" $(TCLSH) tools/measure.tcl $(MEASURED)
+	@for cell in $(MEASURED); do \
+		$(TCLSH) tools/datasheet.tcl $$cell build/datasheet && \
+		$(TCLSH) tools/verilog.tcl $$cell build/verilog || exit 1; \
+	done
+
+# copy the views of the last make sim into datasheet/ and verilog/ for committing
+views:
+	cp $(MEASURED:%=build/datasheet/%.md) datasheet/
+	cp $(MEASURED:%=build/verilog/%.v) verilog/
 
 unit:
 	$(MAGIC) tests/all.tcl </dev/null > build/unit.log 2>&1; status=$$?; \
@@ -53,7 +61,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: cells rules signoff pending
+test: cells rules sim signoff pending
 	@mkdir -p build
 	$(MAKE) --no-print-directory unit
 

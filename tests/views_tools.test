@@ -1,0 +1,297 @@
+namespace eval views_tools_test {
+    variable cases [file join $::root tests cases]
+    variable scratch [file join $::root build tests views_tools]
+
+    # The tools make their own namespaces, so they are sourced at the global level.
+    foreach tool {measure datasheet verilog} {
+        namespace eval :: [list source [file join $::root tools $tool.tcl]]
+    }
+
+    proc case {name} {
+        variable cases
+        measured::read_table [file join $cases measured_$name.csv]
+    }
+
+    proc cases {} {
+        dict create tt [case tt] ss [case ss] ss_cold [case ss_cold]
+    }
+
+    variable run {
+        version {signoff 1.6c}
+        commands {
+            {signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner tt}
+            {signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner tt}
+        }
+    }
+    variable conditions {
+        tt {name tt process tt vdd 1.2 temp 25}
+        ss {name ss process ss vdd 1.08 temp 125}
+        ss_cold {name ss_cold process ss vdd 1.08 temp -40}
+    }
+
+    # a measured folder of case tables, keyed by corner
+    proc folder {name tables} {
+        variable cases
+        variable scratch
+        set folder [file join $scratch $name]
+        file delete -force $folder
+        file mkdir $folder
+        dict for {corner table} $tables {
+            file copy [file join $cases measured_$table.csv] [file join $folder $corner.csv]
+        }
+        set fd [open [file join $folder run.txt] w]
+        puts $fd "signoff 1.6c\nsignoff sim signoff/polder.toml dc_cmlbuf_x1 --corner tt"
+        close $fd
+        return $folder
+    }
+
+    # both writers on a folder, each with its error and whether it wrote a file
+    proc both_writers {measured} {
+        set out [file join $measured out]
+        set results {}
+        foreach {tool command file} [list \
+                datasheet [list datasheet::write cmlbuf_x1 $measured [file join $::root lef cmlbuf_x1.lef] \
+                    [file join $::root signoff polder.limits.toml] $out] cmlbuf_x1.md \
+                verilog [list verilog::write cmlbuf_x1 $measured $out] cmlbuf_x1.v] {
+            set failed [catch $command problem]
+            lappend results $tool $failed [file tail $problem] [file exists [file join $out $file]]
+        }
+        return $results
+    }
+
+    variable speed_figures {
+        delay_ps ps delay_fo1_ps ps rise_ps ps fall_ps ps rise_fo1_ps ps fall_fo1_ps ps
+        current_ua uA rate_gbps Gb/s
+    }
+
+    variable speed_log {
+rise4               =  1.563834e-09 targ=  1.125402e-08 trig=  9.690181e-09
+current             =  2.273203e-04 from=  8.500000e-09 to=  1.650300e-08
+delay_ps = 1563.83
+delay_fo1_ps = 636.732
+rise_ps = 1563.83
+fall_ps = 1486.98
+rise_fo1_ps = 636.732
+fall_fo1_ps = 636.609
+current_ua = 227.32
+step: bit 4.37874E-09 s, swing 0.39387 V
+rate_gbps = 0.205733
+    }
+
+    proc speed {log} {
+        variable speed_figures
+        measure::figures speed_cmlbuf_x1 $speed_figures $log
+    }
+
+    # figures from a bench log
+    ::test views-measure-figures {each listed figure of a log becomes one row with its unit, in the listed order} -body {
+        measure::csv [speed $views_tools_test::speed_log]
+    } -result {bench,figure,value,unit
+speed_cmlbuf_x1,delay_ps,1563.83,ps
+speed_cmlbuf_x1,delay_fo1_ps,636.732,ps
+speed_cmlbuf_x1,rise_ps,1563.83,ps
+speed_cmlbuf_x1,fall_ps,1486.98,ps
+speed_cmlbuf_x1,rise_fo1_ps,636.732,ps
+speed_cmlbuf_x1,fall_fo1_ps,636.609,ps
+speed_cmlbuf_x1,current_ua,227.32,uA
+speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
+}
+
+    ::test views-measure-missing {a log without rate_gbps fails} -body {
+        list [catch {speed [regsub -line {^rate_gbps = .*$} $views_tools_test::speed_log {}]} problem] $problem
+    } -result {1 {speed_cmlbuf_x1 printed no rate_gbps}}
+
+    ::test views-measure-garbled {a log with a garbled or non-finite delay fails} -body {
+        set results {}
+        foreach value {1563.8x nan inf {}} {
+            set log [regsub -line {^delay_ps = .*$} $views_tools_test::speed_log "delay_ps = $value"]
+            lappend results [catch {speed $log} problem] $problem
+        }
+        set results
+    } -result {1 {speed_cmlbuf_x1 printed delay_ps as '1563.8x', which is not a number} 1 {speed_cmlbuf_x1 printed delay_ps as 'nan', which is not a number} 1 {speed_cmlbuf_x1 printed delay_ps as 'inf', which is not a number} 1 {speed_cmlbuf_x1 printed delay_ps as '', which is not a number}}
+
+    ::test views-measure-repeated {a figure printed twice but listed once fails, and one listed twice takes both values} -body {
+        set twice "$views_tools_test::speed_log\ncurrent_ua = 230.1\n"
+        list [catch {speed $twice} problem] $problem \
+            [measure::figures bias {tail_ua uA tail_ua uA startup_errors {}} \
+                "tail_ua = 181.2\ntail_ua = 179.9\nstartup_errors = 0\n"]
+    } -result {1 {speed_cmlbuf_x1 printed current_ua 2 times, expected 1} {{bias tail_ua 181.2 uA} {bias tail_ua 179.9 uA} {bias startup_errors 0 {}}}}
+
+    ::test views-measure-failed-run {a failed signoff run fails the tool and leaves no table} -setup {
+        set saved [list $measure::root $measure::signoff]
+        set measure::root [file join $views_tools_test::scratch failed_run]
+        file delete -force $measure::root
+        set measure::signoff [list sh -c {if [ "$1" = --version ]; then echo "signoff 0.0"; else exit 1; fi} signoff]
+    } -body {
+        list [catch {measure::run cmlbuf_x1 {tt}} problem] $problem \
+            [glob -nocomplain -directory [file join $measure::root build measured cmlbuf_x1] *]
+    } -cleanup {
+        lassign $saved measure::root measure::signoff
+    } -result {1 {signoff sim dc_cmlbuf_x1 at tt failed} {}}
+
+    # tables that the writers refuse
+    ::test views-table-missing-column {a table with a row of three fields stops both writers before they write} -body {
+        both_writers [folder missing_column {tt tt ss missing_column ss_cold ss_cold}]
+    } -result {datasheet 1 {ss.csv line 6: 3 fields, expected 4 (bench,figure,value,unit)} 0 verilog 1 {ss.csv line 6: 3 fields, expected 4 (bench,figure,value,unit)} 0}
+
+    ::test views-table-garbled {a table with a garbled delay stops both writers before they write} -body {
+        both_writers [folder garbled {tt tt ss garbled ss_cold ss_cold}]
+    } -result {datasheet 1 {ss.csv line 6: speed_cmlbuf_x1 rise_ps is not a number: '17O2.3'} 0 verilog 1 {ss.csv line 6: speed_cmlbuf_x1 rise_ps is not a number: '17O2.3'} 0}
+
+    ::test views-table-missing-corner {the Verilog writer without an ss_cold table fails} -body {
+        list [catch {verilog::model cmlbuf_x1 [dict create tt [case tt] ss [case ss]] test} problem] $problem
+    } -result {1 {no measured table at ss_cold}}
+
+    # the slow corner
+    # The rising edge is slower at ss and the falling edge at ss_cold, and the ss_cold table lists its rows in reverse.
+    ::test views-worst-both-orders {the worst of two unequal arcs is picked with the corners in either order} -body {
+        set tables [cases]
+        set results {}
+        foreach corners {{ss ss_cold} {ss_cold ss}} {
+            foreach figure {rise_ps fall_ps} {
+                lappend results [measured::worst $tables $corners speed_cmlbuf_x1 $figure]
+            }
+        }
+        set results
+    } -result {1702.3 1561.6 1702.3 1561.6}
+
+    ::test views-verilog-table-order {the model is the same whichever order the tables are read in} -body {
+        set forward [cases]
+        set backward [dict create ss_cold [case ss_cold] ss [case ss] tt [case tt]]
+        expr {[verilog::model cmlbuf_x1 $forward test] eq [verilog::model cmlbuf_x1 $backward test]}
+    } -result 1
+
+    # writers on the case tables
+    ::test views-verilog-text {the Verilog writer on the case tables} -body {
+        verilog::model cmlbuf_x1 [cases] "tools/verilog.tcl from tests/cases"
+    } -result {// generated by tools/verilog.tcl from tests/cases; edit the tool or the benches, not this file
+`timescale 1ns / 1ps
+
+module cmlbuf_x1 (A, A_N, Y, Y_N, VBN, VDD, VSS);
+  input A, A_N;
+  output Y, Y_N;
+  inout VBN, VDD, VSS;
+
+  assign Y = A;
+  assign Y_N = !A;
+
+  // differential delays with a fanout of four, the greater of ss and ss_cold
+  specify
+    (A => Y) = (1.702, 1.562);
+    (A => Y_N) = (1.562, 1.702);
+    (A_N => Y) = (1.702, 1.562);
+    (A_N => Y_N) = (1.562, 1.702);
+  endspecify
+endmodule
+}
+
+    ::test views-datasheet-text {the datasheet writer on the case tables} -body {
+        datasheet::page cmlbuf_x1 [cases] {42.720 26.880} $views_tools_test::run $views_tools_test::conditions \
+            "tools/datasheet.tcl from tests/cases"
+    } -result [subst -nocommands -novariables {<!-- generated by tools/datasheet.tcl from tests/cases; edit the tool or the benches, not this file -->
+# cmlbuf_x1
+
+cmlbuf_x1 is a CML buffer (Y = A, Y_N = !A) with the differential input A, A_N and the differential output Y, Y_N. Its tail and level-shifter sinks take their bias from VBN, which a cmlbias drives. The cell is 42.72 um wide and 26.88 um high, an area of 1148.31 um\u00b2.
+
+## Characteristics
+
+The figures were measured on the extracted netlist, with a cmlbias on VBN and a cmlbuf_x1 as the driver.
+
+| Figure | tt | ss | ss_cold | Unit |
+| --- | --- | --- | --- | --- |
+| Output swing, single-ended | 713 | 678 | 707 | mV |
+| VGS_off margin | 59 | 51 | 0 | mV |
+| Supply current | 227.3 | 191.4 | 204.3 | uA |
+| Highest data rate | 0.21 | 0.18 | 0.19 | Gb/s |
+
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 125 MHz clock, with a fanout of four. The highest data rate is that of alternating bits at which both outputs still swing 450 mV with a fanout of four.
+
+## Delay
+
+Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. An output pair switches as one, so each rising output has its complement falling at the same instant.
+
+| Arc | Output edge | Fanout | tt | ss | ss_cold |
+| --- | --- | --- | --- | --- | --- |
+| A to Y | rise | 1 | 640 | 711 | 679 |
+| A to Y | fall | 1 | 634 | 707 | 682 |
+| A to Y | rise | 4 | 1564 | 1702 | 1633 |
+| A to Y | fall | 4 | 1487 | 1498 | 1562 |
+| A to Y_N | rise | 1 | 634 | 707 | 682 |
+| A to Y_N | fall | 1 | 640 | 711 | 679 |
+| A to Y_N | rise | 4 | 1487 | 1498 | 1562 |
+| A to Y_N | fall | 4 | 1564 | 1702 | 1633 |
+| A_N to Y | rise | 1 | 640 | 711 | 679 |
+| A_N to Y | fall | 1 | 634 | 707 | 682 |
+| A_N to Y | rise | 4 | 1564 | 1702 | 1633 |
+| A_N to Y | fall | 4 | 1487 | 1498 | 1562 |
+| A_N to Y_N | rise | 1 | 634 | 707 | 682 |
+| A_N to Y_N | fall | 1 | 640 | 711 | 679 |
+| A_N to Y_N | rise | 4 | 1487 | 1498 | 1562 |
+| A_N to Y_N | fall | 4 | 1564 | 1702 | 1633 |
+
+## Measurement
+
+The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1.08 V, -40 C). tools/measure.tcl made the table with signoff 1.6c, through these runs:
+
+    signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner tt
+    signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner tt
+}]
+
+    ::test views-datasheet-inputs {the area comes from the LEF's SIZE and the corners from the limits file} -body {
+        set conditions [datasheet::corner_conditions [file join $::root signoff polder.limits.toml]]
+        list [datasheet::lef_size [file join $::root lef cmlbuf_x1.lef] cmlbuf_x1] \
+            [datasheet::condition_text ss_cold $conditions]
+    } -result {{42.720 26.880} {ss_cold (ss, 1.08 V, -40 C)}}
+
+    # hand calculation of the fanout-of-one delay at tt
+    # The load's input sits behind the 6.6 kOhm level shifter, so R_L times the node capacitance alone is
+    # low by about 2. The calculation takes the Elmore sum of the load resistor and the shifter instead.
+    proc hand_delay_ps {} {
+        # rppd at tt: 260 Ohm a square, 6 nm wider than drawn, 35 Ohm um at each contact
+        set r_load [expr {260.0 * 14.3 / 1.006 + 2 * 35.0 / 1.0}]
+        set r_shift [expr {260.0 * 12.5 / 0.506 + 2 * 35.0 / 0.5}]
+
+        # sg13_lv_nmos at tt in fF and um: tox 2.2404 nm, overlap 20.4 nm a side, junctions
+        set cox [expr {3.9 * 8.854e-3 / 2.2404e-3}]
+        set overlap [expr {$cox * 0.020423}]
+        set junction_area 0.97636
+        set junction_edge 0.025279
+
+        # input of the load's 40 um x 0.13 um pair
+        # Its channel is inverted over about half the input swing, and its gate-drain overlap sees the
+        # input and the opposite drain swing, so the overlap counts three times.
+        set c_input [expr {$cox * 40 * 0.13 / 2 + 3 * $overlap * 40}]
+
+        # output node Y: extracted wiring, the sink's drain and overlap, the load's input
+        set wiring_y [tcl::mathop::+ 3.93019 0.2617 0.3788 0.17148 0.13123 0.12139 0.03343 0.01157 0.00758]
+        set c_y [expr {$wiring_y + 2.38 * $junction_area + 14.68 * $junction_edge + 7 * $overlap + $c_input}]
+
+        # drain node dy: extracted wiring, eight drains, the pair's gate-drain overlap with a Miller factor of 2
+        set wiring_dy [tcl::mathop::+ 6.66072 1.10371 0.60622 0.12139 0.05868 0.05085 0.02751]
+        set c_dy [expr {$wiring_dy + 8 * (0.95 * $junction_area + 5.38 * $junction_edge) + 2 * 40 * $overlap}]
+
+        # Ohm times fF is 1e-3 ps
+        expr {0.69 * ($r_load * ($c_dy + $c_y) + $r_shift * $c_y) * 1e-3}
+    }
+
+    proc agrees {hand measured} {
+        expr {$hand / $measured <= 1.4 && $measured / $hand <= 1.4}
+    }
+
+    proc measured_fo1 {} {
+        set table [measured::read_table [file join $::root build measured cmlbuf_x1 tt.csv]]
+        measured::value $table speed_cmlbuf_x1 delay_fo1_ps
+    }
+
+    ::test views-hand-delay {the measured fanout-of-one delay at tt is within 40% of the hand calculation} -body {
+        set measured [measured_fo1]
+        set hand [hand_delay_ps]
+        expr {[agrees $hand $measured] ? "agrees" : [format "hand %.0f ps against measured %.0f ps" $hand $measured]}
+    } -result agrees
+
+    ::test views-hand-delay-factor-two {the comparison fails a measured delay twice or half as large} -body {
+        set measured [measured_fo1]
+        set hand [hand_delay_ps]
+        list [format %.0f $hand] [agrees $hand [expr {2 * $measured}]] [agrees $hand [expr {$measured / 2}]]
+    } -result {736 0 0}
+}

@@ -1,0 +1,176 @@
+source [file join [file dirname [file normalize [info script]]] measured.tcl]
+
+namespace eval measure {
+    variable root $::measured::root
+    variable config signoff/polder.toml
+    variable signoff signoff
+    variable default_corners {tt ss ss_cold}
+
+    # figures that each bench of a cell prints, with their units
+    # A figure listed twice is printed twice (bias gives the tail current with one load and with sixteen).
+    variable benches {
+        cmlbias {
+            bias {tail_ua uA tail_ua uA startup_errors {}}
+        }
+        cmlbuf_x1 {
+            dc_cmlbuf_x1 {vgs_off_mv mV swing_mv mV}
+            speed_cmlbuf_x1 {
+                delay_ps ps delay_fo1_ps ps rise_ps ps fall_ps ps rise_fo1_ps ps fall_fo1_ps ps
+                current_ua uA rate_gbps Gb/s
+            }
+        }
+    }
+
+    proc benches_of {cell} {
+        variable benches
+        if {![dict exists $benches $cell]} {
+            error "no benches listed for $cell; there are some for [join [dict keys $benches] {, }]"
+        }
+        dict get $benches $cell
+    }
+
+    # rows {bench figure value unit} of one bench's log, in the order of the list
+    # Every listed figure must be printed exactly as often as it is listed, each time as a plain number.
+    proc figures {bench expected log} {
+        set printed {}
+        set wanted {}
+        foreach {figure unit} $expected {
+            dict set printed $figure {}
+            dict incr wanted $figure
+        }
+
+        # name = value lines of the listed figures
+        foreach line [split $log \n] {
+            if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> figure value]} {
+                continue
+            }
+            if {![dict exists $printed $figure]} {
+                continue
+            }
+            set value [string trim $value]
+            if {![measured::is_number $value]} {
+                error "$bench printed $figure as '$value', which is not a number"
+            }
+            dict lappend printed $figure $value
+        }
+
+        # one row for each listed figure
+        set rows {}
+        set taken {}
+        foreach {figure unit} $expected {
+            set values [dict get $printed $figure]
+            if {[llength $values] == 0} {
+                error "$bench printed no $figure"
+            }
+            if {[llength $values] != [dict get $wanted $figure]} {
+                error "$bench printed $figure [llength $values] times, expected [dict get $wanted $figure]"
+            }
+            set index [expr {[dict exists $taken $figure] ? [dict get $taken $figure] : 0}]
+            dict set taken $figure [expr {$index + 1}]
+            lappend rows [list $bench $figure [lindex $values $index] $unit]
+        }
+        return $rows
+    }
+
+    proc csv {rows} {
+        set lines [list bench,figure,value,unit]
+        foreach row $rows {
+            lappend lines [join $row ,]
+        }
+        return "[join $lines \n]\n"
+    }
+
+    proc write_file {path text} {
+        set fd [open $path.new w]
+        fconfigure $fd -translation lf
+        puts -nonewline $fd $text
+        close $fd
+        file rename -force $path.new $path
+    }
+
+    # one bench at one corner, through signoff sim
+    # started: a file time before the run, since Magic's Tcl, which runs the tests, has no clock
+    proc simulate {bench corner started} {
+        variable root
+        variable config
+        variable signoff
+
+        set command [list {*}$signoff sim $config $bench --corner $corner]
+        puts "== [join $command]"
+        if {[catch {exec {*}$command 2>@1} output]} {
+            puts $output
+            error "signoff sim $bench at $corner failed"
+        }
+        puts $output
+        if {![regexp -line "^$bench $corner: " $output]} {
+            error "signoff sim $bench at $corner printed no figures"
+        }
+
+        # The log holds every figure at full precision, where signoff's summary has five digits.
+        set name [file rootname [file tail $config]]
+        set log [file join $root build signoff $name.sim.$bench spec $bench $corner run.log]
+        if {![file readable $log] || [file mtime $log] < $started} {
+            error "signoff sim $bench at $corner left no fresh log at $log"
+        }
+        set fd [open $log]
+        set text [read $fd]
+        close $fd
+        return $text
+    }
+
+    # every listed bench of a cell at each corner, into build/measured/CELL/CORNER.csv
+    # A corner's table is written only when all its benches gave every figure, and the folder holds
+    # exactly one run, so that no table of an older run is mixed into the views.
+    proc run {cell corners} {
+        variable root
+        variable config
+        variable signoff
+
+        set benches [benches_of $cell]
+        set folder [file join $root build measured $cell]
+        file delete -force $folder
+        file mkdir $folder
+        set started [file mtime $folder]
+
+        set version [string trim [exec {*}$signoff --version]]
+        set commands {}
+        foreach corner $corners {
+            set rows {}
+            dict for {bench expected} $benches {
+                set log [simulate $bench $corner $started]
+                lappend rows {*}[figures $bench $expected $log]
+                lappend commands "signoff sim $config $bench --corner $corner"
+            }
+            write_file [file join $folder $corner.csv] [csv $rows]
+        }
+        write_file [file join $folder run.txt] "[join [concat [list $version] $commands] \n]\n"
+    }
+
+    proc main {arguments} {
+        variable default_corners
+        variable root
+
+        if {[llength $arguments] == 0} {
+            puts stderr "usage: tclsh tools/measure.tcl CELL ... (CORNERS=\"tt ss ss_cold\" by default)"
+            exit 2
+        }
+        set corners $default_corners
+        if {[info exists ::env(CORNERS)] && [string trim $::env(CORNERS)] ne ""} {
+            set corners $::env(CORNERS)
+        }
+        cd $root
+        set started [clock milliseconds]
+        foreach cell $arguments {
+            if {[catch {run $cell $corners} problem]} {
+                puts stderr "measure: $cell: $problem"
+                exit 1
+            }
+        }
+        puts [format "measure: %s at %s in %.0f s" [join $arguments {, }] [join $corners {, }] \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    measure::main $::argv
+}
