@@ -40,7 +40,18 @@ In Magic, started with the kit's magicrc:
     polder::cell cmlbuf -drive 1
     polder::views cmlbuf_x1
 
-`polder::cell` builds only the cells that signoff/polder.toml lists and refuses any other family or drive. Other targets: `make drc`, `make lvs`, `make pex`, `make sim CORNERS="tt ss"`, and `make lef`, which copies the rebuilt LEF into lef/ for committing.
+`polder::cell` builds only the cells that signoff/polder.toml lists and refuses any other family or drive.
+
+| Target | Does |
+|---|---|
+| `make cells` | every listed cell in Magic, with its GDS and LEF in build/ |
+| `make rules` | the hardening deck rules/polder.drc on every built cell |
+| `make drc`, `make lvs`, `make pex` | those checks of signoff alone |
+| `make sim CORNERS="tt ss ss_cold"` | the benches on the extracted netlists into the measured table (build/measured), then the datasheets and the Verilog with specify delays in build/ |
+| `make lef`, `make views` | copy the rebuilt LEF, datasheets and Verilog into lef/, datasheet/ and verilog/ for committing |
+| `make test` | cells, rules, sim, `signoff run signoff/polder.toml`, the pending list and the unit tests |
+
+The Verilog specify step takes the slower of ss and ss_cold, so `make sim` needs both of those corners.
 
 ## Files
 
@@ -52,6 +63,6 @@ In Magic, started with the kit's magicrc:
 | rules/polder.drc | the library's own hardening rules (guard rings, n+ spacing, storage-node distance, template), run by `make rules` |
 | benches/ | ngspice decks that signoff runs, and the sizing study (benches/sizing, its table in doc/sizing.md) |
 | tools/ | scripts that read or write files outside Magic |
-| lef/, verilog/ | committed views |
+| lef/, verilog/, datasheet/ | committed views; signoff holds them equal to the rebuilt ones |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | tests/ | tcltest files, their inputs in cases/ |
