@@ -22,6 +22,10 @@ tran 100p 240n
 linearize
 
 let vgs_off = -1
+let worst_clock = -1
+let worst_sample = -1
+let worst_hold = -1
+let worst_load = -1
 let q_high = 1
 let q_low = 0
 let q_n_high = 1
@@ -50,6 +54,10 @@ foreach point 390 790 1190 1590 1990 2390
   let vgs_off_hold = min(q_at, q_n_at) - hold_at
   let vgs_off_load = min(q_at, q_n_at) - load_tail_at
   let vgs_off = max(vgs_off, max(max(vgs_off_clock, vgs_off_sample), max(vgs_off_hold, vgs_off_load)))
+  let worst_clock = max(worst_clock, vgs_off_clock)
+  let worst_sample = max(worst_sample, vgs_off_sample)
+  let worst_hold = max(worst_hold, vgs_off_hold)
+  let worst_load = max(worst_load, vgs_off_load)
   * output levels, Q high in the first three states
   if state <= 3
     let q_high = min(q_high, q_at)
@@ -64,6 +72,16 @@ let vgs_off_mv = 1000 * vgs_off
 let swing_mv = 1000 * min(q_high - q_low, q_n_high - q_n_low)
 echo vgs_off_mv = $&vgs_off_mv
 echo swing_mv = $&swing_mv
+
+* each pair's own worst, reported beside the judged figure
+let vgs_off_clock_mv = 1000 * worst_clock
+let vgs_off_sample_mv = 1000 * worst_sample
+let vgs_off_hold_mv = 1000 * worst_hold
+let vgs_off_load_mv = 1000 * worst_load
+echo vgs_off_clock_mv = $&vgs_off_clock_mv
+echo vgs_off_sample_mv = $&vgs_off_sample_mv
+echo vgs_off_hold_mv = $&vgs_off_hold_mv
+echo vgs_off_load_mv = $&vgs_off_load_mv
 .endc
 
 .end
