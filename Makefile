@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/polder.toml
 CORNERS ?= tt ss ss_cold
 TCLSH ?= tclsh
-MEASURED ?= cmlbuf_x1
+MEASURED ?= cmlbuf_x1 cmllat_x1
 
 .PHONY: cells lef drc lvs pex sim views unit rules signoff pending test clean
 

@@ -16,11 +16,22 @@ namespace eval views_tools_test {
         dict create tt [case tt] ss [case ss] ss_cold [case ss_cold]
     }
 
+    proc latch_cases {} {
+        dict create tt [case lat_tt] ss [case lat_ss] ss_cold [case lat_ss_cold]
+    }
+
     variable run {
         version {signoff 1.6c}
         commands {
             {signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner tt}
             {signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner tt}
+        }
+    }
+    variable latch_run {
+        version {signoff 1.6c}
+        commands {
+            {signoff sim signoff/polder.toml dc_cmllat_x1 --corner tt}
+            {signoff sim signoff/polder.toml speed_cmllat_x1 --corner tt}
         }
     }
     variable conditions {
@@ -46,13 +57,13 @@ namespace eval views_tools_test {
     }
 
     # both writers on a folder, each with its error and whether it wrote a file
-    proc both_writers {measured} {
+    proc both_writers {measured {cell cmlbuf_x1}} {
         set out [file join $measured out]
         set results {}
         foreach {tool command file} [list \
-                datasheet [list datasheet::write cmlbuf_x1 $measured [file join $::root lef cmlbuf_x1.lef] \
-                    [file join $::root signoff polder.limits.toml] $out] cmlbuf_x1.md \
-                verilog [list verilog::write cmlbuf_x1 $measured $out] cmlbuf_x1.v] {
+                datasheet [list datasheet::write $cell $measured [file join $::root lef $cell.lef] \
+                    [file join $::root signoff polder.limits.toml] $out] $cell.md \
+                verilog [list verilog::write $cell $measured $out] $cell.v] {
             set failed [catch $command problem]
             lappend results $tool $failed [file tail $problem] [file exists [file join $out $file]]
         }
@@ -129,6 +140,50 @@ speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
         lassign $saved measure::root measure::signoff
     } -result {1 {signoff sim dc_cmlbuf_x1 at tt failed} {}}
 
+    variable latch_log {
+track_rise          =  1.612800e-09 targ=  3.642800e-09 trig=  2.030000e-09
+track_fall          =  1.540200e-09 targ=  2.157020e-08 trig=  2.003000e-08
+clk_q_rise          =  1.388400e-09 targ=  3.943840e-08 trig=  3.805000e-08
+clk_q_fall          =  1.301700e-09 targ=  5.735170e-08 trig=  5.605000e-08
+current             =  2.315600e-04 from=  0.000000e+00 to=  6.200000e-08
+delay_ps = 1612.8
+clk_q_ps = 1388.4
+track_rise_ps = 1612.8
+track_fall_ps = 1540.2
+clk_q_rise_ps = 1388.4
+clk_q_fall_ps = 1301.7
+current_ua = 231.56
+search at 300 MHz: 6 crossings in the window with period deviation 0.0031 and swing 512.4 mV
+crossing            =  2.508363e-08
+out_top             =  9.236712e-01 at=  3.360606e-08
+search at 400 MHz: 4 crossings in the window with period deviation 1 and swing 0 mV
+search at 350 MHz: 6 crossings in the window with period deviation 0.0087 and swing 471.9 mV
+search at 375 MHz: 6 crossings in the window with period deviation 0.0112 and swing 455.2 mV
+toggle_ghz = 0.375
+    }
+
+    proc latch_speed {log} {
+        measure::figures speed_cmllat_x1 [dict get [measure::benches_of cmllat_x1] speed_cmllat_x1] $log
+    }
+
+    ::test views-measure-latch {the latch's figures are read past the bench's meas and search lines} -body {
+        measure::csv [latch_speed $views_tools_test::latch_log]
+    } -result {bench,figure,value,unit
+speed_cmllat_x1,delay_ps,1612.8,ps
+speed_cmllat_x1,track_rise_ps,1612.8,ps
+speed_cmllat_x1,track_fall_ps,1540.2,ps
+speed_cmllat_x1,clk_q_ps,1388.4,ps
+speed_cmllat_x1,clk_q_rise_ps,1388.4,ps
+speed_cmllat_x1,clk_q_fall_ps,1301.7,ps
+speed_cmllat_x1,current_ua,231.56,uA
+speed_cmllat_x1,toggle_ghz,0.375,GHz
+}
+
+    # A search that never divided prints no toggle_ghz.
+    ::test views-measure-latch-no-toggle {a latch log without toggle_ghz fails} -body {
+        list [catch {latch_speed [regsub -line {^toggle_ghz = .*$} $views_tools_test::latch_log {}]} problem] $problem
+    } -result {1 {speed_cmllat_x1 printed no toggle_ghz}}
+
     # tables that the writers refuse
     ::test views-table-missing-column {a table with a row of three fields stops both writers before they write} -body {
         both_writers [folder missing_column {tt tt ss missing_column ss_cold ss_cold}]
@@ -141,6 +196,14 @@ speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
     ::test views-table-missing-corner {the Verilog writer without an ss_cold table fails} -body {
         list [catch {verilog::model cmlbuf_x1 [dict create tt [case tt] ss [case ss]] test} problem] $problem
     } -result {1 {no measured table at ss_cold}}
+
+    ::test views-table-latch-missing {a latch table without clk_q_fall_ps stops both writers before they write} -body {
+        both_writers [folder lat_missing {tt lat_tt ss lat_missing ss_cold lat_ss_cold}] cmllat_x1
+    } -result {datasheet 1 {no speed_cmllat_x1 clk_q_fall_ps in the measured table} 0 verilog 1 {no speed_cmllat_x1 clk_q_fall_ps in the measured table} 0}
+
+    ::test views-table-latch-no-toggle {a latch table without toggle_ghz stops the datasheet, and the Verilog is still written} -body {
+        both_writers [folder lat_no_toggle {tt lat_no_toggle ss lat_ss ss_cold lat_ss_cold}] cmllat_x1
+    } -result {datasheet 1 {no speed_cmllat_x1 toggle_ghz in the measured table} 0 verilog 0 {} 1}
 
     # the slow corner
     # The rising edge is slower at ss and the falling edge at ss_cold, and the ss_cold table lists its rows in reverse.
@@ -242,6 +305,85 @@ The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1
         list [datasheet::lef_size [file join $::root lef cmlbuf_x1.lef] cmlbuf_x1] \
             [datasheet::condition_text ss_cold $conditions]
     } -result {{42.720 26.880} {ss_cold (ss, 1.08 V, -40 C)}}
+
+    # the latch on its case tables
+    # D to Q is slower rising at ss and falling at ss_cold, CK to Q the other way round.
+    ::test views-verilog-latch-text {the Verilog writer on the latch's case tables} -body {
+        verilog::model cmllat_x1 [latch_cases] "tools/verilog.tcl from tests/cases"
+    } -result {// generated by tools/verilog.tcl from tests/cases; edit the tool or the benches, not this file
+`timescale 1ns / 1ps
+
+module cmllat_x1 (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
+  input D, D_N, CK, CK_N;
+  output Q, Q_N;
+  inout VBN, VDD, VSS;
+  reg Q;
+
+  always @(CK or D)
+    if (CK)
+      Q <= D;
+
+  assign Q_N = !Q;
+
+  // differential delays with a fanout of four, the greater of ss and ss_cold
+  specify
+    (D => Q) = (1.751, 1.655);
+    (D => Q_N) = (1.655, 1.751);
+    (D_N => Q) = (1.751, 1.655);
+    (D_N => Q_N) = (1.655, 1.751);
+    (posedge CK => (Q : D)) = (1.503, 1.421);
+    (posedge CK => (Q_N : D)) = (1.421, 1.503);
+  endspecify
+endmodule
+}
+
+    ::test views-datasheet-latch-text {the datasheet writer on the latch's case tables} -body {
+        datasheet::page cmllat_x1 [latch_cases] {75.360 26.880} $views_tools_test::latch_run \
+            $views_tools_test::conditions "tools/datasheet.tcl from tests/cases"
+    } -result [subst -nocommands -novariables {<!-- generated by tools/datasheet.tcl from tests/cases; edit the tool or the benches, not this file -->
+# cmllat_x1
+
+cmllat_x1 is a CML latch (Q = D while CK is high, Q_N = !Q) with the differential inputs D, D_N and CK, CK_N and the differential output Q, Q_N. Its tail and level-shifter sinks take their bias from VBN, which a cmlbias drives. The cell is 75.36 um wide and 26.88 um high, an area of 2025.68 um\u00b2.
+
+## Characteristics
+
+The figures were measured on the extracted netlist, with a cmlbias on VBN and a cmlbuf_x1 driving each input pair.
+
+| Figure | tt | ss | ss_cold | Unit |
+| --- | --- | --- | --- | --- |
+| Output swing, single-ended | 702 | 668 | 695 | mV |
+| VGS_off margin | 41 | 34 | 13 | mV |
+| Supply current | 231.6 | 194.1 | 207.9 | uA |
+| Highest toggle clock, at least | 375 | 325 | 350 | MHz |
+
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase, still divide by two with both outputs swinging 450 mV. The bench finds it by bisection in steps of 25 MHz and states the highest clock that divided, so the figure is a lower bound.
+
+## Delay
+
+Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. An output pair switches as one, so each rising output has its complement falling at the same instant.
+
+| Arc | Output edge | Fanout | tt | ss | ss_cold |
+| --- | --- | --- | --- | --- | --- |
+| D to Q | rise | 4 | 1613 | 1751 | 1703 |
+| D to Q | fall | 4 | 1540 | 1583 | 1655 |
+| D to Q_N | rise | 4 | 1540 | 1583 | 1655 |
+| D to Q_N | fall | 4 | 1613 | 1751 | 1703 |
+| D_N to Q | rise | 4 | 1613 | 1751 | 1703 |
+| D_N to Q | fall | 4 | 1540 | 1583 | 1655 |
+| D_N to Q_N | rise | 4 | 1540 | 1583 | 1655 |
+| D_N to Q_N | fall | 4 | 1613 | 1751 | 1703 |
+| CK to Q | rise | 4 | 1388 | 1466 | 1503 |
+| CK to Q | fall | 4 | 1302 | 1421 | 1398 |
+| CK to Q_N | rise | 4 | 1302 | 1421 | 1398 |
+| CK to Q_N | fall | 4 | 1388 | 1466 | 1503 |
+
+## Measurement
+
+The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1.08 V, -40 C). tools/measure.tcl made the table with signoff 1.6c, through these runs:
+
+    signoff sim signoff/polder.toml dc_cmllat_x1 --corner tt
+    signoff sim signoff/polder.toml speed_cmllat_x1 --corner tt
+}]
 
     # hand calculation of the fanout-of-one delay at tt
     # The load's input sits behind the 6.6 kOhm level shifter, so R_L times the node capacitance alone is

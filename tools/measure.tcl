@@ -19,6 +19,13 @@ namespace eval measure {
                 current_ua uA rate_gbps Gb/s
             }
         }
+        cmllat_x1 {
+            dc_cmllat_x1 {vgs_off_mv mV swing_mv mV}
+            speed_cmllat_x1 {
+                delay_ps ps track_rise_ps ps track_fall_ps ps clk_q_ps ps clk_q_rise_ps ps clk_q_fall_ps ps
+                current_ua uA toggle_ghz GHz
+            }
+        }
     }
 
     proc benches_of {cell} {

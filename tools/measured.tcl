@@ -10,6 +10,7 @@ namespace eval measured {
     # what the view writers know of each cell
     # The benches time differential edges, named by the input pair (rise when A rises and A_N falls).
     # A complement output rises on the falling edge, whichever input pin of the pair the arc starts at.
+    # An arc's figures are PREFIX_rise_ps and PREFIX_fall_ps, with _fo1 before _ps for a fanout of one.
     variable cells {
         cmlbuf_x1 {
             title "CML buffer"
@@ -19,9 +20,33 @@ namespace eval measured {
             assign {Y A Y_N !A}
             arcs {A Y A Y_N A_N Y A_N Y_N}
             complements {Y_N}
+            fanouts {1 4}
+            driver cmlbuf_x1
+            load cmlbuf_x1
             swing {dc_cmlbuf_x1 swing_mv}
             vgs_off {dc_cmlbuf_x1 vgs_off_mv}
             speed speed_cmlbuf_x1
+            rate {speed_cmlbuf_x1 rate_gbps}
+        }
+        cmllat_x1 {
+            title "CML latch"
+            inputs {D D_N CK CK_N}
+            outputs {Q Q_N}
+            inouts {VBN VDD VSS}
+            latch {Q D CK}
+            assign {Q_N !Q}
+            arcs {D Q D Q_N D_N Q D_N Q_N}
+            arc_prefix track
+            clock_arcs {CK Q CK Q_N}
+            clock_prefix clk_q
+            complements {Q_N}
+            fanouts {4}
+            driver cmlbuf_x1
+            load cmlbuf_x1
+            swing {dc_cmllat_x1 swing_mv}
+            vgs_off {dc_cmllat_x1 vgs_off_mv}
+            speed speed_cmllat_x1
+            toggle {speed_cmllat_x1 toggle_ghz}
         }
     }
 
@@ -144,14 +169,32 @@ namespace eval measured {
     }
 
     # measured figure of an output edge
-    proc arc_figure {facts output edge fanout} {
+    proc arc_figure {facts output edge fanout {prefix {}}} {
         if {$output in [dict get $facts complements]} {
             set edge [dict get {rise fall fall rise} $edge]
+        }
+        if {$prefix ne ""} {
+            set edge ${prefix}_$edge
         }
         if {$fanout == 1} {
             return ${edge}_fo1_ps
         }
         return ${edge}_ps
+    }
+
+    # arcs of a cell, each {from to prefix edge}, where edge is the clock edge that starts a clock arc
+    proc arcs {facts} {
+        set arcs {}
+        set prefix [expr {[dict exists $facts arc_prefix] ? [dict get $facts arc_prefix] : ""}]
+        foreach {from to} [dict get $facts arcs] {
+            lappend arcs [list $from $to $prefix {}]
+        }
+        if {[dict exists $facts clock_arcs]} {
+            foreach {from to} [dict get $facts clock_arcs] {
+                lappend arcs [list $from $to [dict get $facts clock_prefix] rise]
+            }
+        }
+        return $arcs
     }
 
     # value rounded for print, never as -0

@@ -5,12 +5,12 @@ namespace eval verilog {
     variable slow_corners {ss ss_cold}
 
     # delays of one output, in ns, the greatest over the slow corners with a fanout of four
-    proc delays {facts tables output} {
+    proc delays {facts tables output {prefix {}}} {
         variable slow_corners
         set speed [dict get $facts speed]
         set delays {}
         foreach edge {rise fall} {
-            set figure [measured::arc_figure $facts $output $edge 4]
+            set figure [measured::arc_figure $facts $output $edge 4 $prefix]
             set worst [measured::worst $tables $slow_corners $speed $figure]
             lappend delays [measured::round [expr {$worst / 1000.0}] 3]
         }
@@ -30,16 +30,34 @@ namespace eval verilog {
         lappend lines "module $cell ([join [concat $inputs $outputs $inouts] {, }]);"
         lappend lines "  input [join $inputs {, }];"
         lappend lines "  output [join $outputs {, }];"
-        lappend lines "  inout [join $inouts {, }];" ""
+        lappend lines "  inout [join $inouts {, }];"
+
+        # a latch's storage
+        set data {}
+        if {[dict exists $facts latch]} {
+            lassign [dict get $facts latch] stored data enable
+            lappend lines "  reg $stored;" ""
+            lappend lines "  always @($enable or $data)"
+            lappend lines "    if ($enable)"
+            lappend lines "      $stored <= $data;"
+        }
+        lappend lines ""
         foreach {output expression} [dict get $facts assign] {
             lappend lines "  assign $output = $expression;"
         }
         lappend lines ""
+
         lappend lines "  // differential delays with a fanout of four, the greater of ss and ss_cold"
         lappend lines "  specify"
-        foreach {from to} [dict get $facts arcs] {
-            lassign [delays $facts $tables $to] rise fall
-            lappend lines "    ($from => $to) = ($rise, $fall);"
+        foreach arc [measured::arcs $facts] {
+            lassign $arc from to prefix edge
+            lassign [delays $facts $tables $to $prefix] rise fall
+            if {$edge eq ""} {
+                lappend lines "    ($from => $to) = ($rise, $fall);"
+            } else {
+                set keyword [dict get {rise posedge fall negedge} $edge]
+                lappend lines "    ($keyword $from => ($to : $data)) = ($rise, $fall);"
+            }
         }
         lappend lines "  endspecify"
         lappend lines "endmodule"

@@ -131,7 +131,7 @@ polder::cell refuses any cell that signoff/polder.toml does not list, with an er
 | `make lef` | `make cells`, then copies the rebuilt LEF into lef/ for committing. |
 | `make rules` | The hardening deck on each built GDS. |
 | `make drc`, `make lvs`, `make pex` | That signoff check alone. |
-| `make sim` | Runs the benches of the cells in MEASURED (cmlbuf_x1 by default) at the corners in CORNERS (tt, ss and ss_cold by default) through `signoff sim` into build/measured/CELL, then writes the datasheet and the Verilog model with specify delays into build/datasheet and build/verilog. The specify delays take the slower of ss and ss_cold, so both corners are needed. |
+| `make sim` | Runs the benches of the cells in MEASURED (cmlbuf_x1 and cmllat_x1 by default) at the corners in CORNERS (tt, ss and ss_cold by default) through `signoff sim` into build/measured/CELL, then writes the datasheet and the Verilog model with specify delays into build/datasheet and build/verilog. The specify delays take the slower of ss and ss_cold, so both corners are needed. |
 | `make views` | Copies the datasheets and Verilog of the last `make sim` into datasheet/ and verilog/ for committing. |
 | `make signoff` | `signoff run signoff/polder.toml`. |
 | `make pending` | Prints signoff/pending. |
@@ -155,7 +155,7 @@ signoff/polder.toml configures `signoff run` for the library (kind cells, kit ih
 | original | No cell equals a kit cell. |
 | logic | Each logic cell's transistors do in ngspice what its Verilog model says. cmlbias and tapguard have no logic and no Verilog. |
 | spec | Each binding row of the specification, on the extracted netlists at each of its corners. |
-| rebuilt | The committed LEF, datasheets and cmlbuf_x1 Verilog equal the ones just built. |
+| rebuilt | The committed LEF, datasheets and the Verilog of cmlbuf_x1 and cmllat_x1 equal the ones just built. |
 | faults | Each planted fault fails its check in a copy of the project. |
 
 signoff's abutment check judges only row cells, so it has nothing to judge here. There is no Liberty yet for the liberty and arcs checks.
@@ -220,9 +220,9 @@ The tcltest files under tests/ cover the template reader, the device wrappers, t
 
 ## Performance
 
-The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highest data rate and delays at tt, ss and ss_cold on the extracted netlist) are in the cmlbuf_x1 datasheet, sections Characteristics and Delay. `make sim` made them, and the datasheet's section Measurement lists the runs. The Verilog model of cmlbuf_x1 takes its specify delays from the same table, while the models of cmllat_x1 and of the twins are written by hand.
+The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highest data rate and delays at tt, ss and ss_cold on the extracted netlist) are in the cmlbuf_x1 datasheet, sections Characteristics and Delay. `make sim` made them, and the datasheet's section Measurement lists the runs. The Verilog model of cmlbuf_x1 takes its specify delays from the same table, and the models of the twins are written by hand.
 
-The figures of cmllat_x1 have no datasheet yet. `signoff sim signoff/polder.toml dc_cmllat_x1 --corner CORNER` and the same command with speed_cmllat_x1 print them.
+The figures of cmllat_x1 (swing, VGS_off margin, supply current, the highest clock of a divide-by-two, and the D to Q and CK to Q delays) are in the cmllat_x1 datasheet, made by the same `make sim`, and its Verilog model takes its specify delays from that table.
 
 The Sizing study gives the schematic figures of the chosen sizing and of each swept point at tt, ss and ss_cold, with the delays for fanouts of one and four. `python3 benches/sizing/sizing.py` made it, on schematic netlists with the real cmlbias. The study also checks that its buffer at the chosen point equals the cmlbuf_x1 schematic.
 
