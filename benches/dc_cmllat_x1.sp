@@ -26,10 +26,11 @@ let worst_clock = -1
 let worst_sample = -1
 let worst_hold = -1
 let worst_load = -1
-let q_high = 1
-let q_low = 0
-let q_n_high = 1
-let q_n_low = 0
+* the high levels start above and the low levels below any level a cell can reach
+let q_high = 10
+let q_low = -10
+let q_n_high = 10
+let q_n_low = -10
 
 * Each state is read 39 ns after its last edge, from the waveforms resampled every 100 ps.
 * After a D edge in hold, the idle t_sample charges slowly through a device in weak inversion and

@@ -4,7 +4,11 @@ namespace eval bench_test {
     variable defaults {
         output_drop 0.1 gain_y 1.0 gain_y_n 1.0 vgs_on_a 0.7 vgs_on_a_n 0.7
         vbn_ratio 0.5 startup_scale 1 startup_from 0 startup_until 0
+        latch_drop 0.3 swing_q 0.8 swing_q_n 0.8 swing_fast 0.3 toggle_limit 1e12 track_keep 1
+        hold_keep 1 follows_clock 0 vgs_on_ck 0.7 vgs_on_ck_n 0.7 vgs_on_d 0.7 vgs_on_d_n 0.7 vgs_on_q 0.7
+        vgs_on_q_n 0.7
     }
+    variable latch {bench_cells_cmlbuf.sp bench_cells_cmlbias.sp bench_cells_cmllat.sp}
 
     proc run {name bench cells settings} {
         variable cases
@@ -55,16 +59,34 @@ namespace eval bench_test {
         return [list $status $output]
     }
 
-    # values to 0.1, an empty list when absent
-    proc figure {run name} {
+    # values to 0.1 unless another format is given, an empty list when absent
+    proc figure {run name {format %.1f}} {
         set values {}
         foreach line [split [lindex $run 1] \n] {
             if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]
                     && $key eq $name && [string is double -strict $value]} {
-                lappend values [format %.1f $value]
+                lappend values [format $format $value]
             }
         }
         return $values
+    }
+
+    # clock frequencies of the toggle search in MHz, in the order tried
+    proc searched {run} {
+        set frequencies {}
+        foreach {-> megahertz} [regexp -all -inline -line {^search at (\S+) MHz:} [lindex $run 1]] {
+            lappend frequencies [format %.0f $megahertz]
+        }
+        return $frequencies
+    }
+
+    # highest step of a search that never failed in MHz, empty when it failed
+    proc every_step {run} {
+        set pattern {^note: the divider divided at every step,? up to (\S+) MHz\s*$}
+        if {[regexp -line $pattern [lindex $run 1] -> megahertz]} {
+            return [format %.0f $megahertz]
+        }
+        return {}
     }
 
     # ngspice's error for an undefined cell
@@ -150,6 +172,108 @@ namespace eval bench_test {
         figure $run startup_errors
     } -result 1.0
 
+    # latch off-side VGS
+    # Every drive swings 800 mV, so with the default VGS_on of 700 mV every pair's VGS_off is -100 mV,
+    # and each case raises one pair. CK is high in states 1 and 4, D in states 1, 2 and 6, and Q in
+    # states 1 to 3.
+    proc vgs_off {run} {
+        set values {}
+        foreach name {vgs_off_mv vgs_off_clock_mv vgs_off_sample_mv vgs_off_hold_mv vgs_off_load_mv} {
+            lappend values [figure $run $name]
+        }
+        return $values
+    }
+
+    ::test bench-latch-vgs-off-clock {vgs_off_mv is the clock pair's 30 mV with CK high, the pair's own worst as well} -body {
+        variable latch
+        vgs_off [run latch_vgs_off_clock dc_cmllat_x1 $latch {vgs_on_ck 0.83}]
+    } -result {30.0 30.0 -100.0 -100.0 -100.0}
+
+    ::test bench-latch-vgs-off-sample {vgs_off_mv is the sample pair's 40 mV with D low, the pair's own worst as well} -body {
+        variable latch
+        vgs_off [run latch_vgs_off_sample dc_cmllat_x1 $latch {vgs_on_d_n 0.84}]
+    } -result {40.0 -100.0 40.0 -100.0 -100.0}
+
+    ::test bench-latch-vgs-off-hold-early {vgs_off_mv is the hold pair's 50 mV of states 1 to 3 over its -50 mV of states 4 to 6} -body {
+        variable latch
+        vgs_off [run latch_vgs_off_hold_early dc_cmllat_x1 $latch {vgs_on_q 0.85 vgs_on_q_n 0.75}]
+    } -result {50.0 -100.0 -100.0 50.0 -100.0}
+
+    ::test bench-latch-vgs-off-hold-late {vgs_off_mv is the hold pair's 50 mV of states 4 to 6 over its -50 mV of states 1 to 3} -body {
+        variable latch
+        vgs_off [run latch_vgs_off_hold_late dc_cmllat_x1 $latch {vgs_on_q 0.75 vgs_on_q_n 0.85}]
+    } -result {50.0 -100.0 -100.0 50.0 -100.0}
+
+    ::test bench-latch-vgs-off-load {vgs_off_mv is the load's 60 mV with Q low, the load's own worst as well} -body {
+        variable latch
+        vgs_off [run latch_vgs_off_load dc_cmllat_x1 $latch {vgs_on_a_n 0.86}]
+    } -result {60.0 -100.0 -100.0 -100.0 60.0}
+
+    # latch output swing
+    # The outputs are high at 0.9 V unless a case sets latch_drop.
+    ::test bench-latch-swing-q {swing_mv is the swing of Q when Q swings 550 mV and Q_N 800 mV} -body {
+        variable latch
+        figure [run latch_swing_q dc_cmllat_x1 $latch {swing_q 0.55}] swing_mv
+    } -result 550.0
+
+    ::test bench-latch-swing-q-n {swing_mv is the swing of Q_N when Q_N swings 550 mV and Q 800 mV} -body {
+        variable latch
+        figure [run latch_swing_q_n dc_cmllat_x1 $latch {swing_q_n 0.55}] swing_mv
+    } -result 550.0
+
+    # The figure needs the lowest high level and the highest low level over all six states. A loss in
+    # hold shows in the later states of each level and a loss in track only in the first.
+    ::test bench-latch-swing-hold-loss {swing_mv is 400 mV for a latch that swings 800 mV in track and loses half of it in hold} -body {
+        variable latch
+        figure [run latch_swing_hold_loss dc_cmllat_x1 $latch {hold_keep 0.5}] swing_mv
+    } -result 400.0
+
+    ::test bench-latch-swing-track-loss {swing_mv is 400 mV for a latch that swings 400 mV in track and 800 mV in hold} -body {
+        variable latch
+        figure [run latch_swing_track_loss dc_cmllat_x1 $latch {track_keep 0.5}] swing_mv
+    } -result 400.0
+
+    # At tt the outputs of the real latch are high at 1.03 V.
+    ::test bench-latch-swing-high-level {swing_mv is 800 mV for outputs high at 1.1 V} -body {
+        variable latch
+        figure [run latch_swing_high_level dc_cmllat_x1 $latch {latch_drop 0.1}] swing_mv
+    } -result 800.0
+
+    # toggle search
+    # The search halves the band from 100 to 500 MHz four times, so it ends on a multiple of 25 MHz
+    # from 125 to 475 MHz. The stand-in swings 800 mV up to toggle_limit and 300 mV above it, and
+    # toggle_limit is kept well between steps because the stand-in reads a phase some 10 ps short.
+    ::test bench-toggle-step {toggle_ghz is 0.350 for a latch that toggles up to 360 MHz, after 300, 400, 350 and 375 MHz} -body {
+        variable latch
+        set run [run toggle_step speed_cmllat_x1 $latch {toggle_limit 360e6}]
+        list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
+    } -result {0.350 {300 400 350 375} {}}
+
+    ::test bench-toggle-next-step {toggle_ghz is 0.375 for a latch that toggles up to 385 MHz} -body {
+        variable latch
+        set run [run toggle_next_step speed_cmllat_x1 $latch {toggle_limit 385e6}]
+        list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
+    } -result {0.375 {300 400 350 375} {}}
+
+    ::test bench-toggle-every-step {a latch that toggles up to 490 MHz gives 0.475 and the note that every step divided} -body {
+        variable latch
+        set run [run toggle_every_step speed_cmllat_x1 $latch {toggle_limit 490e6}]
+        list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
+    } -result {0.475 {300 400 450 475} 475}
+
+    ::test bench-toggle-none {a latch that toggles only up to 110 MHz fails every step and prints no toggle_ghz} -body {
+        variable latch
+        set run [run toggle_none speed_cmllat_x1 $latch {toggle_limit 110e6}]
+        list [figure $run toggle_ghz] [searched $run] [every_step $run]
+    } -result {{} {300 200 150 125} {}}
+
+    # Q follows CK, so the divider's output toggles at the clock rate.
+    ::test bench-toggle-follows-clock {a latch that follows its clock fails every step and prints no toggle_ghz} -body {
+        variable latch
+        set run [run toggle_follows_clock speed_cmllat_x1 $latch {follows_clock 1}]
+        list [figure $run toggle_ghz] [searched $run] [every_step $run]
+    } -result {{} {300 200 150 125} {}}
+
     # missing cell
     ::test bench-missing-dc {dc_cmlbuf_x1 without a cmlbuf_x1 is refused by ngspice and prints no figure} -body {
         set run [run missing_dc dc_cmlbuf_x1 {bench_cells_cmlbias.sp} {}]
@@ -159,5 +283,23 @@ namespace eval bench_test {
     ::test bench-missing-bias {bias without a cmlbuf_x1 is refused by ngspice and prints no figure} -body {
         set run [run missing_bias bias {bench_cells_cmlbias.sp} {}]
         list [unknown_cell $run cmlbuf_x1] [figure $run tail_ua] [figure $run startup_errors]
+    } -result {1 {} {}}
+
+    ::test bench-missing-latch-dc {dc_cmllat_x1 without a cmllat_x1 is refused by ngspice and prints no figure} -body {
+        set run [run missing_latch_dc dc_cmllat_x1 {bench_cells_cmlbuf.sp bench_cells_cmlbias.sp} {}]
+        set figures {}
+        foreach name {vgs_off_mv swing_mv vgs_off_clock_mv vgs_off_sample_mv vgs_off_hold_mv vgs_off_load_mv} {
+            lappend figures {*}[figure $run $name]
+        }
+        list [unknown_cell $run cmllat_x1] $figures
+    } -result {1 {}}
+
+    ::test bench-missing-latch-speed {speed_cmllat_x1 without a cmllat_x1 is refused by ngspice and prints no figure} -body {
+        set run [run missing_latch_speed speed_cmllat_x1 {bench_cells_cmlbuf.sp bench_cells_cmlbias.sp} {}]
+        set figures {}
+        foreach name {toggle_ghz delay_ps clk_q_ps current_ua} {
+            lappend figures {*}[figure $run $name]
+        }
+        list [unknown_cell $run cmllat_x1] $figures [searched $run]
     } -result {1 {} {}}
 }
