@@ -9,7 +9,7 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 
 | Figure | tt | ss | ss_cold | Unit |
 | --- | --- | --- | --- | --- |
-| Output swing, single-ended | 679 | 674 | 702 | mV |
+| Output swing, single-ended | 710 | 674 | 702 | mV |
 | VGS_off margin | 56 | 48 | 43 | mV |
 | Supply current | 229.7 | 193.6 | 205.6 | uA |
 | Highest toggle clock, at least | 225 | 200 | 225 | MHz |
