@@ -57,9 +57,9 @@ xload4 q q_n z4 z4_n vbn_dut vdd 0 cmlbuf_x1
 .control
 * Vectors that the search carries from one transient to the next are made here, in the constant plot,
 * because a vector made after a tran belongs to that tran's plot and is lost with it.
-let low = 100e6
-let high = 500e6
-let steps = 4
+let low = 50e6
+let high = 1.6e9
+let steps = 8
 let settle = 5
 let window = 6
 let sequence = 62e-9
@@ -71,11 +71,12 @@ let clock_period = 0
 let cycles = settle + window
 let stop = 0
 
-* highest toggle frequency, by bisection
-* The divider is clocked for eleven periods, five to settle and six to be judged. The first transient
-* also carries the delay sequence of the latch under test, and the later ones leave that latch out.
+* highest toggle frequency, by bisection on its logarithm
+* Eight halvings of the band from 50 MHz to 1.6 GHz leave a step of 1.4%. The divider is clocked for
+* eleven periods, five to settle and six to be judged. The first transient also carries the delay
+* sequence of the latch under test, and the later ones leave that latch out.
 while step < steps
-  let frequency = (low + high) / 2
+  let frequency = sqrt(low * high)
   let clock_period = 1 / frequency
   let stop = cycles * clock_period
   if step > 0

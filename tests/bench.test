@@ -240,39 +240,39 @@ namespace eval bench_test {
     } -result 800.0
 
     # toggle search
-    # The search halves the band from 100 to 500 MHz four times, so it ends on a multiple of 25 MHz
-    # from 125 to 475 MHz. The stand-in swings 800 mV up to toggle_limit and 300 mV above it, and
-    # toggle_limit is kept well between steps because the stand-in reads a phase some 10 ps short.
-    ::test bench-toggle-step {toggle_ghz is 0.350 for a latch that toggles up to 360 MHz, after 300, 400, 350 and 375 MHz} -body {
+    # The search halves the logarithm of the band from 50 MHz to 1.6 GHz eight times. The stand-in
+    # swings 800 mV up to toggle_limit and 300 mV above it. It reads a phase some 10 ps short, so each
+    # toggle_limit lies above the step it must pass by more than 10 ps of half a period.
+    ::test bench-toggle-step {toggle_ghz is 0.361 for a latch that toggles up to 366 MHz, after eight steps} -body {
         variable latch
-        set run [run toggle_step speed_cmllat_x1 $latch {toggle_limit 360e6}]
+        set run [run toggle_step speed_cmllat_x1 $latch {toggle_limit 366e6}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {0.350 {300 400 350 375} {}}
+    } -result {0.361 {283 673 436 351 391 371 361 366} {}}
 
-    ::test bench-toggle-next-step {toggle_ghz is 0.375 for a latch that toggles up to 385 MHz} -body {
+    ::test bench-toggle-next-step {toggle_ghz is 0.376 for a latch that toggles up to 380 MHz} -body {
         variable latch
-        set run [run toggle_next_step speed_cmllat_x1 $latch {toggle_limit 385e6}]
+        set run [run toggle_next_step speed_cmllat_x1 $latch {toggle_limit 380e6}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {0.375 {300 400 350 375} {}}
+    } -result {0.376 {283 673 436 351 391 371 381 376} {}}
 
-    ::test bench-toggle-every-step {a latch that toggles up to 490 MHz gives 0.475 and the note that every step divided} -body {
+    ::test bench-toggle-every-step {a latch that always toggles gives 1.578 and the note that every step divided} -body {
         variable latch
-        set run [run toggle_every_step speed_cmllat_x1 $latch {toggle_limit 490e6}]
+        set run [run toggle_every_step speed_cmllat_x1 $latch {}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {0.475 {300 400 450 475} 475}
+    } -result {1.578 {283 673 1037 1288 1436 1516 1557 1578} 1578}
 
-    ::test bench-toggle-none {a latch that toggles only up to 110 MHz fails every step and prints no toggle_ghz} -body {
+    ::test bench-toggle-none {a latch that toggles only up to 45 MHz fails every step and prints no toggle_ghz} -body {
         variable latch
-        set run [run toggle_none speed_cmllat_x1 $latch {toggle_limit 110e6}]
+        set run [run toggle_none speed_cmllat_x1 $latch {toggle_limit 45e6}]
         list [figure $run toggle_ghz] [searched $run] [every_step $run]
-    } -result {{} {300 200 150 125} {}}
+    } -result {{} {283 119 77 62 56 53 51 51} {}}
 
     # Q follows CK, so the divider's output toggles at the clock rate.
     ::test bench-toggle-follows-clock {a latch that follows its clock fails every step and prints no toggle_ghz} -body {
         variable latch
         set run [run toggle_follows_clock speed_cmllat_x1 $latch {follows_clock 1}]
         list [figure $run toggle_ghz] [searched $run] [every_step $run]
-    } -result {{} {300 200 150 125} {}}
+    } -result {{} {283 119 77 62 56 53 51 51} {}}
 
     # missing cell
     ::test bench-missing-dc {dc_cmlbuf_x1 without a cmlbuf_x1 is refused by ngspice and prints no figure} -body {

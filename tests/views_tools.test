@@ -138,7 +138,7 @@ speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
             [glob -nocomplain -directory [file join $measure::root build measured cmlbuf_x1] *]
     } -cleanup {
         lassign $saved measure::root measure::signoff
-    } -result {1 {signoff sim dc_cmlbuf_x1 at tt failed} {}}
+    } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1, hardened_cmlbuf_x1 at tt failed} {}}
 
     variable latch_log {
 track_rise          =  1.612800e-09 targ=  3.642800e-09 trig=  2.030000e-09
@@ -205,6 +205,14 @@ speed_cmllat_x1,toggle_ghz,0.375,GHz
         both_writers [folder lat_no_toggle {tt lat_no_toggle ss lat_ss ss_cold lat_ss_cold}] cmllat_x1
     } -result {datasheet 1 {no speed_cmllat_x1 toggle_ghz in the measured table} 0 verilog 0 {} 1}
 
+    ::test views-table-no-hardened {a buffer table without hardened_gbps at ss_cold stops the datasheet, and the Verilog is still written} -body {
+        both_writers [folder no_hardened {tt tt ss ss ss_cold no_hardened}]
+    } -result {datasheet 1 {no hardened_cmlbuf_x1 hardened_gbps in the measured table} 0 verilog 0 {} 1}
+
+    ::test views-table-latch-no-hardened {a latch table without hardened_ghz at ss_cold stops the datasheet, and the Verilog is still written} -body {
+        both_writers [folder lat_no_hardened {tt lat_tt ss lat_ss ss_cold lat_no_hardened}] cmllat_x1
+    } -result {datasheet 1 {no hardened_cmllat_x1 hardened_ghz in the measured table} 0 verilog 0 {} 1}
+
     # the slow corner
     # The rising edge is slower at ss and the falling edge at ss_cold, and the ss_cold table lists its rows in reverse.
     ::test views-worst-both-orders {the worst of two unequal arcs is picked with the corners in either order} -body {
@@ -265,9 +273,10 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | Output swing, single-ended | 713 | 678 | 707 | mV |
 | VGS_off margin | 59 | 51 | 0 | mV |
 | Supply current | 227.3 | 191.4 | 204.3 | uA |
-| Highest data rate | 0.21 | 0.18 | 0.19 | Gb/s |
+| Highest data rate, at least | 206 | 177 | 191 | Mb/s |
+| Hardened data rate, at least | 191 | 167 | 158 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 125 MHz clock, with a fanout of four. The highest data rate is that of alternating bits at which both outputs still swing 450 mV with a fanout of four.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 125 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it has VGS_off at or below 0 V at the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed, so each is a lower bound.
 
 ## Delay
 
@@ -355,8 +364,9 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | VGS_off margin | 41 | 34 | 13 | mV |
 | Supply current | 231.6 | 194.1 | 207.9 | uA |
 | Highest toggle clock, at least | 375 | 325 | 350 | MHz |
+| Hardened toggle clock, at least | 71 | 60 | 55 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase, still divide by two with both outputs swinging 450 mV. The bench finds it by bisection in steps of 25 MHz and states the highest clock that divided, so the figure is a lower bound.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed, so each is a lower bound.
 
 ## Delay
 

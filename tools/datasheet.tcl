@@ -112,10 +112,12 @@ namespace eval datasheet {
             "VGS_off margin" [dict get $facts vgs_off] -1 0 mV \
             "Supply current" [list $speed current_ua] 1 1 uA]
         if {[dict exists $facts rate]} {
-            lappend figures "Highest data rate" [dict get $facts rate] 1 2 Gb/s
+            lappend figures "Highest data rate, at least" [dict get $facts rate] 1000 0 Mb/s
+            lappend figures "Hardened data rate, at least" [dict get $facts hardened_rate] 1000 0 Mb/s
         }
         if {[dict exists $facts toggle]} {
             lappend figures "Highest toggle clock, at least" [dict get $facts toggle] 1000 0 MHz
+            lappend figures "Hardened toggle clock, at least" [dict get $facts hardened_toggle] 1000 0 MHz
         }
         foreach {label figure scale digits unit} $figures {
             set row [list $label]
@@ -135,10 +137,15 @@ namespace eval datasheet {
                  same states." \
                 "The supply current is the mean current into the latch's own VDD while it tracks and holds\
                  both values, with a fanout of four." \
-                "The toggle clock is the highest clock at which two latches, clocked in antiphase, still\
-                 divide by two with both outputs swinging 450 mV." \
-                "The bench finds it by bisection in steps of 25 MHz and states the highest clock that\
-                 divided, so the figure is a lower bound."]]
+                "The toggle clock is the highest clock at which two latches, clocked in antiphase through a\
+                 $driver each, still divide by two with both outputs swinging 450 mV." \
+                "The hardened toggle clock is the highest clock at which every pair of both latches and of\
+                 the $load after the second latch has VGS_off at or below 0 V at the end of every half\
+                 period." \
+                "Above it the rule does not hold at the end of every half period, so leakage that dose opens\
+                 in the off-side devices is not turned off." \
+                "Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states\
+                 the highest clock that passed, so each is a lower bound."]]
         } else {
             lappend lines [join [list \
                 "The swing is the smaller of the two outputs' swings between the static input states." \
@@ -146,8 +153,16 @@ namespace eval datasheet {
                  either input state." \
                 "The supply current is the mean current into VDD over one period of a 125 MHz clock, with\
                  a fanout of four." \
-                "The highest data rate is that of alternating bits at which both outputs still swing\
-                 450 mV with a fanout of four."]]
+                "The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the\
+                 lowest high level of each output still stands 450 mV above its highest low level at the\
+                 centre of every bit." \
+                "The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a\
+                 chain of four $cell and of the $load after it has VGS_off at or below 0 V at the end of\
+                 every bit." \
+                "Above it the rule does not hold at the end of every bit, so leakage that dose opens in the\
+                 off-side devices is not turned off." \
+                "Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states\
+                 the highest rate that passed, so each is a lower bound."]]
         }
         lappend lines ""
 

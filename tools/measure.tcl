@@ -18,6 +18,8 @@ namespace eval measure {
                 delay_ps ps delay_fo1_ps ps rise_ps ps fall_ps ps rise_fo1_ps ps fall_fo1_ps ps
                 current_ua uA rate_gbps Gb/s
             }
+            hardened_cmlbuf_x1 {hardened_gbps Gb/s}
+            step_cmlbuf_x1 {estimate_gbps Gb/s eye_estimate_gbps Gb/s}
         }
         cmllat_x1 {
             dc_cmllat_x1 {vgs_off_mv mV swing_mv mV}
@@ -25,6 +27,8 @@ namespace eval measure {
                 delay_ps ps track_rise_ps ps track_fall_ps ps clk_q_ps ps clk_q_rise_ps ps clk_q_fall_ps ps
                 current_ua uA toggle_ghz GHz
             }
+            hardened_cmllat_x1 {hardened_ghz GHz}
+            step_cmllat_x1 {estimate_ghz GHz}
         }
     }
 
@@ -95,62 +99,89 @@ namespace eval measure {
         file rename -force $path.new $path
     }
 
-    # one bench at one corner, through signoff sim
+    # ngspice runs at a time, one thread each
+    proc jobs {} {
+        if {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0} {
+            return $::env(JOBS)
+        }
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            return 1
+        }
+        return $count
+    }
+
+    # every bench of the cells at every corner, in one signoff sim, and the log of each run
     # started: a file time before the run, since Magic's Tcl, which runs the tests, has no clock
-    proc simulate {bench corner started} {
+    proc simulate {benches corners out started} {
         variable root
         variable config
         variable signoff
 
-        set command [list {*}$signoff sim $config $bench --corner $corner]
+        set command [list {*}$signoff sim $config {*}$benches --corner [join $corners ,] -j [jobs] --out $out]
         puts "== [join $command]"
         if {[catch {exec {*}$command 2>@1} output]} {
             puts $output
-            error "signoff sim $bench at $corner failed"
+            error "signoff sim of [join $benches {, }] at [join $corners {, }] failed"
         }
         puts $output
-        if {![regexp -line "^$bench $corner: " $output]} {
-            error "signoff sim $bench at $corner printed no figures"
-        }
 
         # The log holds every figure at full precision, where signoff's summary has five digits.
-        set name [file rootname [file tail $config]]
-        set log [file join $root build signoff $name.sim.$bench spec $bench $corner run.log]
-        if {![file readable $log] || [file mtime $log] < $started} {
-            error "signoff sim $bench at $corner left no fresh log at $log"
+        set logs {}
+        foreach bench $benches {
+            foreach corner $corners {
+                if {![regexp -line "^$bench $corner: " $output]} {
+                    error "signoff sim $bench at $corner printed no figures"
+                }
+                set log [file join $root $out spec $bench $corner run.log]
+                if {![file readable $log] || [file mtime $log] < $started} {
+                    error "signoff sim $bench at $corner left no fresh log at $log"
+                }
+                set fd [open $log]
+                dict set logs $bench $corner [read $fd]
+                close $fd
+            }
         }
-        set fd [open $log]
-        set text [read $fd]
-        close $fd
-        return $text
+        return $logs
     }
 
-    # every listed bench of a cell at each corner, into build/measured/CELL/CORNER.csv
-    # A corner's table is written only when all its benches gave every figure, and the folder holds
-    # exactly one run, so that no table of an older run is mixed into the views.
-    proc run {cell corners} {
+    # the listed benches of the cells at each corner, into build/measured/CELL/CORNER.csv
+    # A cell's tables are written only when all its benches gave every figure at every corner, and
+    # its folder holds exactly one run, so that no table of an older run is mixed into the views.
+    # The record names the cell's benches without the job count and folder, which change no figure.
+    proc run {cells corners} {
         variable root
         variable config
         variable signoff
 
-        set benches [benches_of $cell]
-        set folder [file join $root build measured $cell]
-        file delete -force $folder
-        file mkdir $folder
-        set started [file mtime $folder]
+        set benches {}
+        foreach cell $cells {
+            set folder [file join $root build measured $cell]
+            file delete -force $folder
+            file mkdir $folder
+            lappend benches {*}[dict keys [benches_of $cell]]
+        }
+        set out [file join build measured sim]
+        file mkdir [file join $root $out]
+        set started [file mtime [file join $root $out]]
 
         set version [string trim [exec {*}$signoff --version]]
-        set commands {}
-        foreach corner $corners {
-            set rows {}
-            dict for {bench expected} $benches {
-                set log [simulate $bench $corner $started]
-                lappend rows {*}[figures $bench $expected $log]
-                lappend commands "signoff sim $config $bench --corner $corner"
+        set logs [simulate $benches $corners $out $started]
+        foreach cell $cells {
+            set folder [file join $root build measured $cell]
+            set tables {}
+            foreach corner $corners {
+                set rows {}
+                dict for {bench expected} [benches_of $cell] {
+                    lappend rows {*}[figures $bench $expected [dict get $logs $bench $corner]]
+                }
+                dict set tables $corner [csv $rows]
             }
-            write_file [file join $folder $corner.csv] [csv $rows]
+            dict for {corner text} $tables {
+                write_file [file join $folder $corner.csv] $text
+            }
+            set command "signoff sim $config [join [dict keys [benches_of $cell]]] --corner [join $corners ,]"
+            write_file [file join $folder run.txt] "$version\n$command\n"
         }
-        write_file [file join $folder run.txt] "[join [concat [list $version] $commands] \n]\n"
     }
 
     proc main {arguments} {
@@ -167,11 +198,9 @@ namespace eval measure {
         }
         cd $root
         set started [clock milliseconds]
-        foreach cell $arguments {
-            if {[catch {run $cell $corners} problem]} {
-                puts stderr "measure: $cell: $problem"
-                exit 1
-            }
+        if {[catch {run $arguments $corners} problem]} {
+            puts stderr "measure: [join $arguments {, }]: $problem"
+            exit 1
         }
         puts [format "measure: %s at %s in %.0f s" [join $arguments {, }] [join $corners {, }] \
             [expr {([clock milliseconds] - $started) / 1000.0}]]

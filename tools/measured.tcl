@@ -27,6 +27,7 @@ namespace eval measured {
             vgs_off {dc_cmlbuf_x1 vgs_off_mv}
             speed speed_cmlbuf_x1
             rate {speed_cmlbuf_x1 rate_gbps}
+            hardened_rate {hardened_cmlbuf_x1 hardened_gbps}
         }
         cmllat_x1 {
             title "CML latch"
@@ -47,6 +48,7 @@ namespace eval measured {
             vgs_off {dc_cmllat_x1 vgs_off_mv}
             speed speed_cmllat_x1
             toggle {speed_cmllat_x1 toggle_ghz}
+            hardened_toggle {hardened_cmllat_x1 hardened_ghz}
         }
     }
 
