@@ -8,13 +8,19 @@ xbias vbn vdd 0 cmlbias
 VDATA data 0 pwl(0 {vdd} 1 {vdd})
 VDATA_N data_n 0 pwl(0 {vdd - 0.8} 1 {vdd - 0.8})
 
-* driver, a chain of four and the load of the last stage
+* driver, a chain of four and the load of the last stage, each output with a fanout of four
+* Three loads in parallel are one instance with m=3, which is the same circuit with fewer nodes.
 xdrv data data_n n1 n1_n vbn vdd 0 cmlbuf_x1
 xstage1 n1 n1_n n2 n2_n vbn vdd 0 cmlbuf_x1
 xstage2 n2 n2_n n3 n3_n vbn vdd 0 cmlbuf_x1
 xstage3 n3 n3_n n4 n4_n vbn vdd 0 cmlbuf_x1
 xstage4 n4 n4_n n5 n5_n vbn vdd 0 cmlbuf_x1
 xload n5 n5_n z z_n vbn vdd 0 cmlbuf_x1
+xfan1 n1 n1_n f1 f1_n vbn vdd 0 cmlbuf_x1 m=3
+xfan2 n2 n2_n f2 f2_n vbn vdd 0 cmlbuf_x1 m=3
+xfan3 n3 n3_n f3 f3_n vbn vdd 0 cmlbuf_x1 m=3
+xfan4 n4 n4_n f4 f4_n vbn vdd 0 cmlbuf_x1 m=3
+xfan5 n5 n5_n f5 f5_n vbn vdd 0 cmlbuf_x1 m=3
 
 .control
 * Vectors that the search carries from one transient to the next are made here, in the constant plot,
@@ -25,10 +31,10 @@ let steps = 7
 let settle = 10
 let window = 127
 let bits = settle + window + 1
-let points_per_bit = 20
+let points_per_bit = 10
 let lead = 2e-9
 let edge = 30e-12
-let tail_time = 10e-9
+let tail_time = 30e-9
 let step = 0
 let passed = 0
 let failed = 0
@@ -38,7 +44,7 @@ let stop = 0
 let point = 0
 let high_level = 0
 let low_level = 0
-let onset = vector(5)
+let latency = vector(5)
 let worst_pairs = vector(5)
 let worst = 0
 
@@ -112,65 +118,60 @@ while step < steps
   alter @vdata_n[pwl] = [ $data_n_points ]
   tran $&point $&stop 0 $&point
 
-  * Each pair is judged at the last point before the stage that drives its gates begins to switch on
-  * each bit boundary. That stage's input is taken to begin when its differential level has moved a
-  * tenth of the way from its settled value, measured on the lead edge. A smaller threshold is met
-  * early by the gate-drain feedthrough of each pair, which moves every node of the chain by a few mV
-  * as soon as the data moves.
-  let node_diff = v(data) - v(data_n)
-  meas tran settled find node_diff at=$&lead
-  let target = 0.9 * settled
-  meas tran moved when node_diff=$&target cross=1 td=$&lead
-  let onset[0] = moved - lead
-  let node_diff = v(n1) - v(n1_n)
-  meas tran settled find node_diff at=$&lead
-  let target = 0.9 * settled
-  meas tran moved when node_diff=$&target cross=1 td=$&lead
-  let onset[1] = moved - lead
-  let node_diff = v(n2) - v(n2_n)
-  meas tran settled find node_diff at=$&lead
-  let target = 0.9 * settled
-  meas tran moved when node_diff=$&target cross=1 td=$&lead
-  let onset[2] = moved - lead
-  let node_diff = v(n3) - v(n3_n)
-  meas tran settled find node_diff at=$&lead
-  let target = 0.9 * settled
-  meas tran moved when node_diff=$&target cross=1 td=$&lead
-  let onset[3] = moved - lead
-  let node_diff = v(n4) - v(n4_n)
-  meas tran settled find node_diff at=$&lead
-  let target = 0.9 * settled
-  meas tran moved when node_diff=$&target cross=1 td=$&lead
-  let onset[4] = moved - lead
-  linearize
-
   * off-side VGS of the pairs of the four stages and of the load, as the static bench judges a
-  * buffer and its load; the driver from ideal levels is not judged
-  let gate_1 = v(n1) - pos(v(n1) - v(n1_n)) * (v(n1) - v(n1_n))
-  let gate_2 = v(n2) - pos(v(n2) - v(n2_n)) * (v(n2) - v(n2_n))
-  let gate_3 = v(n3) - pos(v(n3) - v(n3_n)) * (v(n3) - v(n3_n))
-  let gate_4 = v(n4) - pos(v(n4) - v(n4_n)) * (v(n4) - v(n4_n))
-  let gate_5 = v(n5) - pos(v(n5) - v(n5_n)) * (v(n5) - v(n5_n))
-  let pair_1 = gate_1 - v(xstage1.tail)
-  let pair_2 = gate_2 - v(xstage2.tail)
-  let pair_3 = gate_3 - v(xstage3.tail)
-  let pair_4 = gate_4 - v(xstage4.tail)
-  let pair_5 = gate_5 - v(xload.tail)
+  * buffer and its load
+  * The driver from ideal levels is not judged, nor are the extra loads, which are equal to the load.
+  let pair_1 = v(n1) - pos(v(n1) - v(n1_n)) * (v(n1) - v(n1_n)) - v(xstage1.tail)
+  let pair_2 = v(n2) - pos(v(n2) - v(n2_n)) * (v(n2) - v(n2_n)) - v(xstage2.tail)
+  let pair_3 = v(n3) - pos(v(n3) - v(n3_n)) * (v(n3) - v(n3_n)) - v(xstage3.tail)
+  let pair_4 = v(n4) - pos(v(n4) - v(n4_n)) * (v(n4) - v(n4_n)) - v(xstage4.tail)
+  let pair_5 = v(n5) - pos(v(n5) - v(n5_n)) * (v(n5) - v(n5_n)) - v(xload.tail)
 
+  * latency of each gate node, from the lead edge to its first crossing
+  let node_diff = v(n1) - v(n1_n)
+  meas tran crossing when node_diff=0 cross=1 td=$&lead
+  let latency[0] = crossing - lead
+  let node_diff = v(n2) - v(n2_n)
+  meas tran crossing when node_diff=0 cross=1 td=$&lead
+  let latency[1] = crossing - lead
+  let node_diff = v(n3) - v(n3_n)
+  meas tran crossing when node_diff=0 cross=1 td=$&lead
+  let latency[2] = crossing - lead
+  let node_diff = v(n4) - v(n4_n)
+  meas tran crossing when node_diff=0 cross=1 td=$&lead
+  let latency[3] = crossing - lead
+  let node_diff = v(n5) - v(n5_n)
+  meas tran crossing when node_diff=0 cross=1 td=$&lead
+  let latency[4] = crossing - lead
+
+  * Each pair must reach VGS_off at or below 0 V by the end of every bit. Its least value in the second
+  * half of each bit, up to the time at which its gates cross when the next bit differs, is judged.
+  * That least value lies just before the gates turn, wherever a pattern moves the crossing within
+  * half a bit, and it is read on the points of the transient.
   let worst_pairs = vector(5) * 0 - 1
   let index = settle + 1
   while index <= settle + window
     let boundary = lead + index * bit
-    let instant = floor((boundary + onset[0]) / point) - 1
-    let worst_pairs[0] = max(worst_pairs[0], pair_1[$&instant])
-    let instant = floor((boundary + onset[1]) / point) - 1
-    let worst_pairs[1] = max(worst_pairs[1], pair_2[$&instant])
-    let instant = floor((boundary + onset[2]) / point) - 1
-    let worst_pairs[2] = max(worst_pairs[2], pair_3[$&instant])
-    let instant = floor((boundary + onset[3]) / point) - 1
-    let worst_pairs[3] = max(worst_pairs[3], pair_4[$&instant])
-    let instant = floor((boundary + onset[4]) / point) - 1
-    let worst_pairs[4] = max(worst_pairs[4], pair_5[$&instant])
+    let opening = boundary - bit / 2 + latency[0]
+    let closing = boundary + latency[0]
+    meas tran value min pair_1 from=$&opening to=$&closing
+    let worst_pairs[0] = max(worst_pairs[0], value)
+    let opening = boundary - bit / 2 + latency[1]
+    let closing = boundary + latency[1]
+    meas tran value min pair_2 from=$&opening to=$&closing
+    let worst_pairs[1] = max(worst_pairs[1], value)
+    let opening = boundary - bit / 2 + latency[2]
+    let closing = boundary + latency[2]
+    meas tran value min pair_3 from=$&opening to=$&closing
+    let worst_pairs[2] = max(worst_pairs[2], value)
+    let opening = boundary - bit / 2 + latency[3]
+    let closing = boundary + latency[3]
+    meas tran value min pair_4 from=$&opening to=$&closing
+    let worst_pairs[3] = max(worst_pairs[3], value)
+    let opening = boundary - bit / 2 + latency[4]
+    let closing = boundary + latency[4]
+    meas tran value min pair_5 from=$&opening to=$&closing
+    let worst_pairs[4] = max(worst_pairs[4], value)
     let index = index + 1
   end
   let worst = vecmax(worst_pairs)
@@ -178,14 +179,14 @@ while step < steps
   let megabits = 1e-6 * rate
   let worst_mv = 1000 * worst
   let pairs_mv = 1000 * worst_pairs
-  let onset_ps = 1e12 * onset
+  let latency_ps = 1e12 * latency
   echo search at $&megabits Mb/s: worst VGS_off $&worst_mv mV
   echo pairs at $&megabits Mb/s (stage 1 to 4, load): $&pairs_mv mV
-  echo onsets at $&megabits Mb/s (data, n1 to n4): $&onset_ps ps
+  echo latencies at $&megabits Mb/s (n1 to n5): $&latency_ps ps
 
-  * The last instant lies within the run only while the latest onset is shorter than the time after
-  * the last bit.
-  if (worst <= 0) and (onset[4] < tail_time)
+  * The last window closes within the run only while the latest latency is shorter than the time
+  * after the last bit.
+  if (worst <= 0) and (latency[4] < tail_time)
     let low = rate
     let passed = 1
   else

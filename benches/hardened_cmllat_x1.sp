@@ -9,11 +9,13 @@ xbias vbn vdd 0 cmlbias
 
 * divide-by-two of two cmllat_x1, each clocked by its own driver, the second latch on the inverted
 * clock, and the buffer after the second latch
-* Each clock edge starts at a multiple of half the period.
+* Each ideal clock edge starts at a multiple of half the period. A cmlbuf_x1 shapes it into a CML edge
+* for both drivers, so that the latches see the clock that a CML clock tree gives.
 VCLK clk_in 0 pulse({vdd - 0.8} {vdd} 0 30p 30p {period / 2 - 30p} {period} {cycles})
 VCLK_N clk_in_n 0 pulse({vdd} {vdd - 0.8} 0 30p 30p {period / 2 - 30p} {period} {cycles})
-xdrv_first clk_in clk_in_n clk1 clk1_n vbn vdd 0 cmlbuf_x1
-xdrv_second clk_in clk_in_n clk2 clk2_n vbn vdd 0 cmlbuf_x1
+xshape clk_in clk_in_n clk clk_n vbn vdd 0 cmlbuf_x1
+xdrv_first clk clk_n clk1 clk1_n vbn vdd 0 cmlbuf_x1
+xdrv_second clk clk_n clk2 clk2_n vbn vdd 0 cmlbuf_x1
 xfirst out_n out clk1 clk1_n mid mid_n vbn vdd 0 cmllat_x1
 xsecond mid mid_n clk2_n clk2 out out_n vbn vdd 0 cmllat_x1
 xtap out out_n tap tap_n vbn vdd 0 cmlbuf_x1
@@ -34,17 +36,18 @@ let steps = 7
 let settle = 4
 let window = 4
 let points_per_period = 100
+let guard = 10e-12
 let step = 0
 let passed = 0
 let failed = 0
 let frequency = 0
 let clock_period = 0
-let cycles = settle + window
+let cycles = settle + window + 1
 let stop = 0
 let point = 0
 let worst = 0
 let index = 0
-let instant = 0
+let worst_pairs = vector(9)
 
 * highest clock at which every judged pair is off with its source above its gate at the end of
 * each half period, by bisection on the logarithm of the clock frequency
@@ -57,10 +60,13 @@ while step < steps
   alterparam cycles = $&cycles
   reset
   tran $&point $&stop 0 $&point
-  linearize
 
-  * off-side VGS of each judged pair: the clock, sample and hold pairs of both latches and the pair
-  * of the buffer after the second latch, as the static benches judge them
+  * off-side VGS of each judged pair: the pairs of both clock drivers, the clock, sample and hold
+  * pairs of both latches and the pair of the buffer after the second latch, as the static benches
+  * judge a cell and its load
+  * The shaping buffer is steered by ideal levels and is not judged.
+  let drive_first = v(clk) - pos(v(clk) - v(clk_n)) * (v(clk) - v(clk_n)) - v(xdrv_first.tail)
+  let drive_second = v(clk) - pos(v(clk) - v(clk_n)) * (v(clk) - v(clk_n)) - v(xdrv_second.tail)
   let first_clock = v(clk1) - pos(v(clk1) - v(clk1_n)) * (v(clk1) - v(clk1_n)) - v(xfirst.tail)
   let first_sample = v(out_n) - pos(v(out_n) - v(out)) * (v(out_n) - v(out)) - v(xfirst.t_sample)
   let first_hold = v(mid) - pos(v(mid) - v(mid_n)) * (v(mid) - v(mid_n)) - v(xfirst.t_hold)
@@ -68,33 +74,59 @@ while step < steps
   let second_sample = v(mid) - pos(v(mid) - v(mid_n)) * (v(mid) - v(mid_n)) - v(xsecond.t_sample)
   let second_hold = v(out) - pos(v(out) - v(out_n)) * (v(out) - v(out_n)) - v(xsecond.t_hold)
   let buffer = v(out) - pos(v(out) - v(out_n)) * (v(out) - v(out_n)) - v(xtap.tail)
+  let shaped = v(clk) - v(clk_n)
+  let first_clock_diff = v(clk1) - v(clk1_n)
+  let second_clock_diff = v(clk2) - v(clk2_n)
 
-  * each pair at the last point before every clock edge of the window, where the clock drivers'
-  * inputs begin to switch
-  let worst_first_clock = -1
-  let worst_first_sample = -1
-  let worst_first_hold = -1
-  let worst_second_clock = -1
-  let worst_second_sample = -1
-  let worst_second_hold = -1
-  let worst_buffer = -1
+  * each pair just before the gates of its stage begin to move on every clock edge of the window
+  * The drivers' gates begin to move when the shaped clock has moved 2 mV toward its crossing, and the
+  * latches' stage begins with the earlier of the two latch clocks. Each onset is found on every edge,
+  * and the pairs are read a guard of 10 ps before it, on the points of the transient. A clock pair
+  * moves with its own gates, so a larger threshold would judge it partly switched. The search for each
+  * onset starts two guards before the ideal edge, since a crossing in the step of the transient that
+  * holds the start of the search is not found.
+  let worst_pairs = vector(9) * 0 - 1
   let index = 1
   while index <= 2 * window
-    let instant = (2 * settle + index) * points_per_period / 2 - 1
-    let worst_first_clock = max(worst_first_clock, first_clock[$&instant])
-    let worst_first_sample = max(worst_first_sample, first_sample[$&instant])
-    let worst_first_hold = max(worst_first_hold, first_hold[$&instant])
-    let worst_second_clock = max(worst_second_clock, second_clock[$&instant])
-    let worst_second_sample = max(worst_second_sample, second_sample[$&instant])
-    let worst_second_hold = max(worst_second_hold, second_hold[$&instant])
-    let worst_buffer = max(worst_buffer, buffer[$&instant])
+    let edge = (settle + index / 2) * clock_period - 2 * guard
+    meas tran settled find shaped at=$&edge
+    let target = settled - 0.002 * (2 * pos(settled) - 1)
+    meas tran moved when shaped=$&target cross=1 td=$&edge
+    let instant = moved - guard
+    meas tran value find drive_first at=$&instant
+    let worst_pairs[0] = max(worst_pairs[0], value)
+    meas tran value find drive_second at=$&instant
+    let worst_pairs[1] = max(worst_pairs[1], value)
+    meas tran settled find first_clock_diff at=$&edge
+    let target = settled - 0.002 * (2 * pos(settled) - 1)
+    meas tran moved when first_clock_diff=$&target cross=1 td=$&edge
+    let instant = moved
+    meas tran settled find second_clock_diff at=$&edge
+    let target = settled - 0.002 * (2 * pos(settled) - 1)
+    meas tran moved when second_clock_diff=$&target cross=1 td=$&edge
+    let instant = min(instant, moved) - guard
+    meas tran value find first_clock at=$&instant
+    let worst_pairs[2] = max(worst_pairs[2], value)
+    meas tran value find first_sample at=$&instant
+    let worst_pairs[3] = max(worst_pairs[3], value)
+    meas tran value find first_hold at=$&instant
+    let worst_pairs[4] = max(worst_pairs[4], value)
+    meas tran value find second_clock at=$&instant
+    let worst_pairs[5] = max(worst_pairs[5], value)
+    meas tran value find second_sample at=$&instant
+    let worst_pairs[6] = max(worst_pairs[6], value)
+    meas tran value find second_hold at=$&instant
+    let worst_pairs[7] = max(worst_pairs[7], value)
+    meas tran value find buffer at=$&instant
+    let worst_pairs[8] = max(worst_pairs[8], value)
     let index = index + 1
   end
-  let worst = max(max(max(worst_first_clock, worst_first_sample), max(worst_first_hold, worst_second_clock)), max(max(worst_second_sample, worst_second_hold), worst_buffer))
+  let worst = vecmax(worst_pairs)
 
   * The divider must divide as well: one output crossing for each clock period of the window.
+  linearize
   let begin = settle * clock_period
-  let finish = cycles * clock_period
+  let finish = (settle + window) * clock_period
   let out_diff = v(out) - v(out_n)
   let side = pos(out_diff)
   let last = length(time) - 1
@@ -104,16 +136,9 @@ while step < steps
 
   let megahertz = 1e-6 * frequency
   let worst_mv = 1000 * worst
+  let pairs_mv = 1000 * worst_pairs
   echo search at $&megahertz MHz: worst VGS_off $&worst_mv mV and $&count output crossings in $&window clock periods
-  let pairs_mv = 1000 * vector(7)
-  let pairs_mv[0] = 1000 * worst_first_clock
-  let pairs_mv[1] = 1000 * worst_first_sample
-  let pairs_mv[2] = 1000 * worst_first_hold
-  let pairs_mv[3] = 1000 * worst_second_clock
-  let pairs_mv[4] = 1000 * worst_second_sample
-  let pairs_mv[5] = 1000 * worst_second_hold
-  let pairs_mv[6] = 1000 * worst_buffer
-  echo pairs at $&megahertz MHz (first clock, sample, hold, second clock, sample, hold, buffer): $&pairs_mv mV
+  echo pairs at $&megahertz MHz (drivers first and second, first clock sample hold, second clock sample hold, buffer): $&pairs_mv mV
 
   if (worst <= 0) and (abs(count - window) < 0.5)
     let low = frequency

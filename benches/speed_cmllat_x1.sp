@@ -9,10 +9,13 @@ xbias vbn vdd 0 cmlbias
 .param period=4n cycles=11 delays=1
 
 * divide-by-two loop, each latch clocked by its own driver, the second latch on the inverted clock
+* A cmlbuf_x1 shapes the ideal clock into a CML edge for both drivers, so that the latches see the
+* clock that a CML clock tree gives.
 VCLK clk_in 0 pulse({vdd - 0.8} {vdd} 0 30p 30p {period / 2 - 30p} {period} {cycles})
 VCLK_N clk_in_n 0 pulse({vdd} {vdd - 0.8} 0 30p 30p {period / 2 - 30p} {period} {cycles})
-xdrv_first clk_in clk_in_n clk1 clk1_n vbn vdd 0 cmlbuf_x1
-xdrv_second clk_in clk_in_n clk2 clk2_n vbn vdd 0 cmlbuf_x1
+xshape clk_in clk_in_n clk clk_n vbn vdd 0 cmlbuf_x1
+xdrv_first clk clk_n clk1 clk1_n vbn vdd 0 cmlbuf_x1
+xdrv_second clk clk_n clk2 clk2_n vbn vdd 0 cmlbuf_x1
 xfirst out_n out clk1 clk1_n mid mid_n vbn vdd 0 cmllat_x1
 xsecond mid mid_n clk2_n clk2 out out_n vbn vdd 0 cmllat_x1
 xtap out out_n tap tap_n vbn vdd 0 cmlbuf_x1

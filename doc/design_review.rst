@@ -64,7 +64,7 @@ Findings
      - medium
      - The 150 ps target for a fanout of four had no feasible point. An ideal buffer gave 312 ps with a 10 um pair and 600 ps with a 20 um pair, while the rule needs 20 um or more at 200 uA. The 2 GHz toggle row failed with it.
      - Cells are sized for the rule first. The stretch rows are restated at tt as the goal (300 ps delay and 1.0 GHz toggle rate), and speed is gained only by means that keep the rule.
-     - speed_cmlbuf_x1 measures the cmlbuf_x1_delay row at 1564 ps with a fanout of four at tt on the extracted netlist (a full signoff run), against the 300 ps goal, and the unmet goal stands in the pending list as ``miss:goal:cmlbuf_x1_delay``. The cmldff_x1_toggle row waits for cmldff_x1 (``todo:study:speed``). The sizing study (doc/sizing.md) gives the price of the rule in delay for narrower input pairs.
+     - speed_cmlbuf_x1 measures the cmlbuf_x1_delay row at 2167 ps with a fanout of four at tt on the extracted netlist (`make sim`, with a driver that has a fanout of four as well), against the 300 ps goal, and the unmet goal stands in the pending list as ``miss:goal:cmlbuf_x1_delay``. The cmldff_x1_toggle row waits for cmldff_x1 (``todo:study:speed``). The sizing study (doc/sizing.md) gives the price of the rule in delay for narrower input pairs.
    * - R11
      - medium
      - The CI stages summed to 58 of 60 minutes without an upset stage, while the upset study needed about 3,600 transients (8 minutes or more on 2 cores before extraction).
@@ -92,3 +92,103 @@ A second reading of the fixed plan raised two cases about the benches that judge
      - A cell can meet its own swing row of 450 mV and still break the inverted-source rule in the cell that it drives.
      - Yes. In a schematic run at ss_cold, one cmlbuf_x1 driven from ideal levels with a 550 mV swing and a high level of 0.895 V (that of the real buffer) had VGS_off = +109.5 mV. VGS_off turns positive below a driving swing of 659.5 mV at ss_cold, 654.4 mV at tt and 626.5 mV at ss. The real cmlbuf_x1 swings 707 mV at ss_cold on the schematic.
      - Every dc_CELL bench loads each output pair with a cmlbuf_x1 and includes the off-side VGS of that buffer in vgs_off_mv. dc_cmlbuf_x1 does so now through its load instance xload.
+
+Speed change
+------------
+
+A review of the change of the operating point and of the shifter bypass raised four cases, each shown on schematic netlists with the kit's models. The plan was fixed, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A 20 um pair had a sink margin of -19 mV at ss (the sink in triode) against the window's 50 mV, and no pair of 20 to 28 um met the window at ss. A longer reference restored the window, but it left a 24 um pair at -8 mV at ss_cold, and 30 mismatch samples at ss_cold put the worst VGS_off above 0 V in 12 of them (up to +24 mV).
+     - The pair stays at 30 to 40 um, and the bypass carries the speed. The sizing bench takes every margin of the window at ss as a hard filter and runs the kit's mismatch models at ss_cold, where every sample must keep VGS_off at or below 0 V.
+     - The sizing bench (benches/sizing, its table in doc/sizing.md) with its margin filter and mismatch run, and the tests in tests/sizing.test that refuse a candidate just outside the window and one with a sample just above 0 V. The dc_CELL rows at the chosen point wait for the faster cells (``todo:design:bypass``).
+   * - V2
+     - high
+     - A running divide-by-two never reached the rule at its quoted rates. Its clock pair sat at +157 mV at the end of each half period at 528 MHz at ss_cold and at +101 mV at 300 MHz, and reached -9 mV only at 100 MHz, with or without the bypass. No bench looked, so a datasheet would have printed a toggle rate far above the rate at which the hardening holds.
+     - Every speed figure has a hardened rate beside it: the highest rate at which every pair of a running divider and of a PRBS-7 chain has VGS_off at or below 0 V at the end of each half period or bit, at ss_cold, on the extracted netlist. The total-dose bench also runs the divider at that rate under dose.
+     - hardened_cmllat_x1 and hardened_cmlbuf_x1 in ``make sim`` on every landing, with their figures in both datasheets, the bench tests in tests/hardened.test, and the comparison of each figure with the step benches (step_cmllat_x1, step_cmlbuf_x1). The running case of the total-dose bench is not built yet (``todo:study:tid``).
+   * - V3
+     - medium
+     - Magic's ``lef write -hide`` wrote two separate Metal3 blocks of a test cell as one obstruction rectangle over a Metal2 pin between them. Two bypass capacitors of 200 fF need about 315 um² of cmlbuf_x1, which is all the room above the pins, so any Metal3 between them leaves Y and Y_N with no access point.
+     - A Metal3-free column with an access halo over each pin column, in spec/template.json and checked by rules/polder.drc, and access windows kept in the LEF.
+     - Not built yet. Pending as ``todo:design:bypass``.
+   * - V4
+     - medium
+     - Nothing that gates CI sees the bypass. signoff's LVS does not compare a capacitor without a model, the static levels are equal to 0.1 mV with and without it, and the speed rows are stretch rows, so a capacitor extracted at a third of its value, or not at all, would sign off.
+     - A bench figure reads the dy to Y coupling of each side from the extracted netlist against the drawn target, and the dy to Y_N coupling against a few fF. A planted fault removes one capacitor.
+     - Not built yet. Pending as ``todo:design:bypass`` and ``todo:fault:bypass_removed``.
+
+Hardened-rate benches
+---------------------
+
+The benches of the hardened rate, the PRBS-7 data rate, the finer divider search and the planned joint sizing search were reviewed before they landed, on the extracted cells at ss_cold. Each case below was shown by a run unless it says that it was found by reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - The chain of the hardened data rate had a fanout of one, while the data rate beside it is taken with a fanout of four. With three more loads on each node the same search gave 73 Mb/s against 243 Mb/s, and at 200 Mb/s the chain stood at +517 mV against -32 mV.
+     - Every output of the chain, the driver's included, has a fanout of four (three loads as one instance with m=3), and the datasheet names the fanout.
+     - hardened_cmlbuf_x1 in ``make sim``, and the comparison with the step response of the same chain (test hardened-second-chain).
+   * - H2
+     - high
+     - The hardened rate is a nominal figure. At the 58.5 MHz that the first version of the divider bench printed, 23 of 30 samples of the kit's mismatch models (mos_ss_mismatch and res_wcs_mismatch) put the worst judged VGS_off above 0 V (worst +17.9 mV, mean +2.75 mV, spread 5.8 mV, nominal -0.4 mV).
+     - Not fixed. A search over 30 samples at each step costs about 30 times the present run. The datasheets call both hardened figures nominal.
+     - Open, as ``miss:bench:hardened_mismatch``.
+   * - H3
+     - high
+     - The divider's clock drivers were steered by an ideal 0.8 V clock with 30 ps edges. Their own pairs sat at +30 to +36 mV at every instant, so they could not be judged, and the latches saw sharper clocks than any CML output gives. With a cmlbuf_x1 ahead of both drivers the search gave 51.1 MHz instead of 58.5 MHz.
+     - A cmlbuf_x1 shapes the ideal clock for both drivers in hardened_cmllat_x1, speed_cmllat_x1 and step_cmllat_x1, and both drivers are judged.
+     - hardened_cmllat_x1 in ``make sim`` and the test hardened-divider-buffer, in which a stand-in cmlbuf_x1 at +1 mV fails every step.
+   * - H4
+     - medium
+     - The instants came from the ideal clock edge and not from the latches' clocks, so the figure moved with the latency of the clock path, and they were taken by grid index. At 58.5 MHz the buffer after the second latch read -4.7 mV at the bench's instant and -10.0 mV at the onset of that latch's clock. On a grid four times finer the value at the same clock moved from -0.40 to -2.77 mV.
+     - On every edge the bench finds the onset of the shaped clock (for the drivers) and the earlier onset of the two latch clocks (for the latches and the buffer), each where the clock has moved 2 mV toward its crossing. Every pair is read 10 ps before its onset, on the points of the transient.
+     - The comparison with step_cmllat_x1, which takes the same onsets on a 25 MHz clock (test hardened-second-divider). The figure was not rerun on a finer grid.
+   * - H5
+     - medium
+     - The chain judged each pair one or two grid points before the input of its driving stage had moved a tenth of the way. At 251 Mb/s that is about 0.6 ns before the pair's own gates move, so the bench read up to 31 mV above the least value that the pair reached before its gates turned. The snapping to the grid moved the figure from 243 Mb/s at 20 points a bit to 259 Mb/s at 100.
+     - Each pair is judged by its least VGS_off in the second half of every bit, up to the time at which its gates cross when the next bit differs (their latency on a lead edge from a settled state). The value is read on the points of the transient.
+     - The comparison with the superposed step response of step_cmlbuf_x1 (test hardened-second-chain). The figure was not rerun on a finer grid.
+   * - H6
+     - low
+     - A first version passed a rate only while the latency of the last node was shorter than the time after the last bit less one bit, so every bit longer than about 8 ns failed whatever VGS_off was.
+     - The test compares the latency with the time after the last bit alone.
+     - No test. The condition no longer depends on the bit.
+   * - H7
+     - medium
+     - Found by reasoning. The sizing filter took the margins of the window at ss only, while a margin can pass at ss and fail at ss_cold (the stack's tail margin of the 20 um point is 84 mV at both).
+     - See the sizing study.
+     - See the sizing study.
+   * - H8
+     - medium
+     - On schematic netlists the divider bench gave 74.6 MHz for the landed point against 58.5 MHz extracted, so a floor taken from the datasheet would mislead the sizing choice.
+     - The floor of the sizing choice is the landed point's rate in the same schematic study.
+     - See the sizing study.
+   * - H9
+     - low
+     - Found by reasoning. The fanout-of-four device under test was driven by a cmlbuf_x1 with a fanout of one, so its input edges were faster than in a chain of fanout-of-four stages.
+     - The driver of the fanout-of-four device under test has three more loads (one instance with m=3) in speed_cmlbuf_x1, rate_cmlbuf_x1 and step_cmlbuf_x1.
+     - The fanout-of-four delays and the data rate in ``make sim``.
+   * - H10
+     - low
+     - Found by reasoning. No bench judged a clock buffer driven at library levels, although it switches every half period.
+     - As H3.
+     - As H3.

@@ -87,9 +87,9 @@ namespace eval hardened_test {
         rate [bench_test::run hardened_divider_sample hardened_cmllat_x1 $latch {vgs_on_d_n 0.801}] hardened_ghz
     } -result {}
 
-    # The buffer after the second latch is the only judged cmlbuf_x1, since the clock drivers are
-    # steered by ideal levels.
-    ::test hardened-divider-buffer {the buffer after the second latch at +1 mV fails every step} -body {
+    # The judged cmlbuf_x1 are the two clock drivers and the buffer after the second latch. The shaping
+    # buffer is steered by ideal levels and is not judged.
+    ::test hardened-divider-buffer {the clock drivers and the buffer after the second latch at +1 mV fail every step} -body {
         variable latch
         rate [bench_test::run hardened_divider_buffer hardened_cmllat_x1 $latch {vgs_on_a 0.801}] hardened_ghz
     } -result {}
@@ -149,24 +149,27 @@ namespace eval hardened_test {
 
     ::test rate-eye-every-step {an eye of 800 mV is open at every step and gives the highest step} -body {
         variable buffer
-        set run [bench_test::run rate_eye_every_step speed_cmlbuf_x1 $buffer {}]
+        set run [bench_test::run rate_eye_every_step rate_cmlbuf_x1 $buffer {}]
         list [searched $run Mb/s] [rate $run rate_gbps] [open_everywhere $run]
     } -result [list {*}[bisection 25 1600 8 1e9] 1]
 
     ::test rate-eye-past {an eye of 449 mV fails every step and prints no rate} -body {
         variable buffer
-        set run [bench_test::run rate_eye_past speed_cmlbuf_x1 $buffer {gain_y 0.8250 gain_y_n 0.8250}]
+        set run [bench_test::run rate_eye_past rate_cmlbuf_x1 $buffer {gain_y 0.8250 gain_y_n 0.8250}]
         list [searched $run Mb/s] [rate $run rate_gbps]
     } -result [list [lindex [bisection 25 1600 8 0] 0] {}]
 
     ::test rate-eye-within {an eye of 451 mV is open at every step} -body {
         variable buffer
-        set run [bench_test::run rate_eye_within speed_cmlbuf_x1 $buffer {gain_y 0.8260 gain_y_n 0.8260}]
+        set run [bench_test::run rate_eye_within rate_cmlbuf_x1 $buffer {gain_y 0.8260 gain_y_n 0.8260}]
         list [rate $run rate_gbps] [open_everywhere $run]
     } -result [list [lindex [bisection 25 1600 8 1e9] 1] 1]
 }
 
 namespace eval hardened_second_test {
+    # The tool makes its own namespace, so it is sourced at the global level.
+    namespace eval :: [list source [file join $::root tools measured.tcl]]
+
     # second simulation of each search figure at one corner
     # The step benches give each rate from one edge: the chain's and the eye's from the step response
     # of the same stages, the divider's from the settling after each edge of a slow clock. An isolated
@@ -175,7 +178,7 @@ namespace eval hardened_second_test {
     # search's 3.3% step.
     variable limits {
         chain {hardened_cmlbuf_x1 hardened_gbps step_cmlbuf_x1 estimate_gbps 0.95 1.25}
-        eye {speed_cmlbuf_x1 rate_gbps step_cmlbuf_x1 eye_estimate_gbps 0.75 1.25}
+        eye {rate_cmlbuf_x1 rate_gbps step_cmlbuf_x1 eye_estimate_gbps 0.75 1.25}
         divider {hardened_cmllat_x1 hardened_ghz step_cmllat_x1 estimate_ghz 0.85 1.15}
     }
 

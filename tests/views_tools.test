@@ -72,7 +72,7 @@ namespace eval views_tools_test {
 
     variable speed_figures {
         delay_ps ps delay_fo1_ps ps rise_ps ps fall_ps ps rise_fo1_ps ps fall_fo1_ps ps
-        current_ua uA rate_gbps Gb/s
+        current_ua uA
     }
 
     variable speed_log {
@@ -85,8 +85,6 @@ fall_ps = 1486.98
 rise_fo1_ps = 636.732
 fall_fo1_ps = 636.609
 current_ua = 227.32
-step: bit 4.37874E-09 s, swing 0.39387 V
-rate_gbps = 0.205733
     }
 
     proc speed {log} {
@@ -105,12 +103,11 @@ speed_cmlbuf_x1,fall_ps,1486.98,ps
 speed_cmlbuf_x1,rise_fo1_ps,636.732,ps
 speed_cmlbuf_x1,fall_fo1_ps,636.609,ps
 speed_cmlbuf_x1,current_ua,227.32,uA
-speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
 }
 
-    ::test views-measure-missing {a log without rate_gbps fails} -body {
-        list [catch {speed [regsub -line {^rate_gbps = .*$} $views_tools_test::speed_log {}]} problem] $problem
-    } -result {1 {speed_cmlbuf_x1 printed no rate_gbps}}
+    ::test views-measure-missing {a log without current_ua fails} -body {
+        list [catch {speed [regsub -line {^current_ua = .*$} $views_tools_test::speed_log {}]} problem] $problem
+    } -result {1 {speed_cmlbuf_x1 printed no current_ua}}
 
     ::test views-measure-garbled {a log with a garbled or non-finite delay fails} -body {
         set results {}
@@ -138,7 +135,12 @@ speed_cmlbuf_x1,rate_gbps,0.205733,Gb/s
             [glob -nocomplain -directory [file join $measure::root build measured cmlbuf_x1] *]
     } -cleanup {
         lassign $saved measure::root measure::signoff
-    } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1, hardened_cmlbuf_x1 at tt failed} {}}
+    } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1, rate_cmlbuf_x1, hardened_cmlbuf_x1, step_cmlbuf_x1 at tt failed} {}}
+
+    ::test views-measure-corners {the hardened and step benches run at tt and ss_cold, every other bench at each asked corner} -body {
+        list [measure::bench_corners hardened_cmllat_x1 {tt ss ss_cold}] [measure::bench_corners step_cmlbuf_x1 {ss}] \
+            [measure::bench_corners rate_cmlbuf_x1 {tt ss ss_cold}] [measure::bench_corners dc_cmllat_x1 {ss_cold tt}]
+    } -result {{tt ss_cold} {} {tt ss ss_cold} {ss_cold tt}}
 
     variable latch_log {
 track_rise          =  1.612800e-09 targ=  3.642800e-09 trig=  2.030000e-09
@@ -274,13 +276,13 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | VGS_off margin | 59 | 51 | 0 | mV |
 | Supply current | 227.3 | 191.4 | 204.3 | uA |
 | Highest data rate, at least | 206 | 177 | 191 | Mb/s |
-| Hardened data rate, at least | 191 | 167 | 158 | Mb/s |
+| Hardened data rate, at least | 191 | - | 158 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 125 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it has VGS_off at or below 0 V at the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed, so each is a lower bound.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
 
 ## Delay
 
-Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -364,9 +366,9 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | VGS_off margin | 41 | 34 | 13 | mV |
 | Supply current | 231.6 | 194.1 | 207.9 | uA |
 | Highest toggle clock, at least | 375 | 325 | 350 | MHz |
-| Hardened toggle clock, at least | 71 | 60 | 55 | MHz |
+| Hardened toggle clock, at least | 71 | - | 55 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed, so each is a lower bound.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
 
 ## Delay
 

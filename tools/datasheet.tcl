@@ -119,9 +119,14 @@ namespace eval datasheet {
             lappend figures "Highest toggle clock, at least" [dict get $facts toggle] 1000 0 MHz
             lappend figures "Hardened toggle clock, at least" [dict get $facts hardened_toggle] 1000 0 MHz
         }
+        # A bench that does not run at a corner leaves a dash there.
         foreach {label figure scale digits unit} $figures {
             set row [list $label]
             foreach corner $corners {
+                if {![measured::runs_at [lindex $figure 0] $corner]} {
+                    lappend row -
+                    continue
+                }
                 set value [measured::value [dict get $tables $corner] {*}$figure]
                 lappend row [measured::round [expr {$scale * $value}] $digits]
             }
@@ -138,31 +143,36 @@ namespace eval datasheet {
                 "The supply current is the mean current into the latch's own VDD while it tracks and holds\
                  both values, with a fanout of four." \
                 "The toggle clock is the highest clock at which two latches, clocked in antiphase through a\
-                 $driver each, still divide by two with both outputs swinging 450 mV." \
-                "The hardened toggle clock is the highest clock at which every pair of both latches and of\
-                 the $load after the second latch has VGS_off at or below 0 V at the end of every half\
-                 period." \
+                 $driver each from a clock that another $driver shapes, still divide by two with both\
+                 outputs swinging 450 mV." \
+                "The hardened toggle clock is the highest clock at which every pair of both latches, of both\
+                 clock drivers and of the $load after the second latch has VGS_off at or below 0 V at the\
+                 end of every half period." \
                 "Above it the rule does not hold at the end of every half period, so leakage that dose opens\
                  in the off-side devices is not turned off." \
                 "Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states\
-                 the highest clock that passed, so each is a lower bound."]]
+                 the highest clock that passed." \
+                "The hardened toggle clock is a nominal figure, because the kit's mismatch models are not\
+                 applied to it, and it is measured at tt and ss_cold only."]]
         } else {
             lappend lines [join [list \
                 "The swing is the smaller of the two outputs' swings between the static input states." \
                 "The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in\
                  either input state." \
-                "The supply current is the mean current into VDD over one period of a 125 MHz clock, with\
+                "The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with\
                  a fanout of four." \
                 "The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the\
                  lowest high level of each output still stands 450 mV above its highest low level at the\
                  centre of every bit." \
                 "The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a\
-                 chain of four $cell and of the $load after it has VGS_off at or below 0 V at the end of\
-                 every bit." \
+                 chain of four $cell and of the $load after it, each with a fanout of four, has VGS_off at or\
+                 below 0 V by the end of every bit." \
                 "Above it the rule does not hold at the end of every bit, so leakage that dose opens in the\
                  off-side devices is not turned off." \
                 "Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states\
-                 the highest rate that passed, so each is a lower bound."]]
+                 the highest rate that passed." \
+                "The hardened data rate is a nominal figure, because the kit's mismatch models are not\
+                 applied to it, and it is measured at tt and ss_cold only."]]
         }
         lappend lines ""
 
@@ -183,7 +193,8 @@ namespace eval datasheet {
         } else {
             set sentences [list \
                 "Delays are given in ps from the crossing of the input pair to the crossing of the output\
-                 pair, with [join $counts { or }] $load inputs as the load."]
+                 pair, with [join $counts { or }] $load inputs as the load." \
+                "The $driver that drives the input pair has the same fanout, as in a chain of equal stages."]
         }
         lappend sentences "An output pair switches as one, so each rising output has its complement falling at\
             the same instant."

@@ -16,8 +16,9 @@ namespace eval measure {
             dc_cmlbuf_x1 {vgs_off_mv mV swing_mv mV}
             speed_cmlbuf_x1 {
                 delay_ps ps delay_fo1_ps ps rise_ps ps fall_ps ps rise_fo1_ps ps fall_fo1_ps ps
-                current_ua uA rate_gbps Gb/s
+                current_ua uA
             }
+            rate_cmlbuf_x1 {rate_gbps Gb/s}
             hardened_cmlbuf_x1 {hardened_gbps Gb/s}
             step_cmlbuf_x1 {estimate_gbps Gb/s eye_estimate_gbps Gb/s}
         }
@@ -110,7 +111,7 @@ namespace eval measure {
         return $count
     }
 
-    # every bench of the cells at every corner, in one signoff sim, and the log of each run
+    # benches at corners, in one signoff sim, and the log of each run
     # started: a file time before the run, since Magic's Tcl, which runs the tests, has no clock
     proc simulate {benches corners out started} {
         variable root
@@ -153,35 +154,67 @@ namespace eval measure {
         variable config
         variable signoff
 
-        set benches {}
+        # one group of benches for each set of corners, each group in one signoff sim
+        set groups {}
         foreach cell $cells {
             set folder [file join $root build measured $cell]
             file delete -force $folder
             file mkdir $folder
-            lappend benches {*}[dict keys [benches_of $cell]]
+            foreach bench [dict keys [benches_of $cell]] {
+                dict lappend groups [bench_corners $bench $corners] $bench
+            }
         }
-        set out [file join build measured sim]
-        file mkdir [file join $root $out]
-        set started [file mtime [file join $root $out]]
-
         set version [string trim [exec {*}$signoff --version]]
-        set logs [simulate $benches $corners $out $started]
+        set logs {}
+        set number 0
+        dict for {group benches} $groups {
+            if {[llength $group] == 0} {
+                continue
+            }
+            set out [file join build measured sim[incr number]]
+            file mkdir [file join $root $out]
+            set started [file mtime [file join $root $out]]
+            set logs [dict merge $logs [simulate $benches $group $out $started]]
+        }
+
         foreach cell $cells {
             set folder [file join $root build measured $cell]
             set tables {}
+            set commands {}
             foreach corner $corners {
                 set rows {}
                 dict for {bench expected} [benches_of $cell] {
-                    lappend rows {*}[figures $bench $expected [dict get $logs $bench $corner]]
+                    if {[measured::runs_at $bench $corner]} {
+                        lappend rows {*}[figures $bench $expected [dict get $logs $bench $corner]]
+                    }
                 }
                 dict set tables $corner [csv $rows]
             }
             dict for {corner text} $tables {
                 write_file [file join $folder $corner.csv] $text
             }
-            set command "signoff sim $config [join [dict keys [benches_of $cell]]] --corner [join $corners ,]"
-            write_file [file join $folder run.txt] "$version\n$command\n"
+            set by_group {}
+            foreach bench [dict keys [benches_of $cell]] {
+                dict lappend by_group [bench_corners $bench $corners] $bench
+            }
+            dict for {group benches} $by_group {
+                if {[llength $group] > 0} {
+                    lappend commands "signoff sim $config [join $benches] --corner [join $group ,]"
+                }
+            }
+            write_file [file join $folder run.txt] "[join [concat [list $version] $commands] \n]\n"
         }
+    }
+
+    # the asked corners at which a bench runs
+    proc bench_corners {bench corners} {
+        set kept {}
+        foreach corner $corners {
+            if {[measured::runs_at $bench $corner]} {
+                lappend kept $corner
+            }
+        }
+        return $kept
     }
 
     proc main {arguments} {

@@ -4,6 +4,15 @@ namespace eval measured {
     # corners in the order of the specification, others after them by name
     variable corner_order {tt ss ss_cold ff sf fs}
 
+    # benches that run only at some corners, to keep the sweep within the time of a CI run
+    # The hardened rates are stated at tt and ss_cold, where the rule is tightest.
+    variable bench_corners {
+        hardened_cmlbuf_x1 {tt ss_cold}
+        hardened_cmllat_x1 {tt ss_cold}
+        step_cmlbuf_x1 {tt ss_cold}
+        step_cmllat_x1 {tt ss_cold}
+    }
+
     # A plain decimal number, so that nan, inf, hexadecimal and trailing text are all refused.
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -26,7 +35,7 @@ namespace eval measured {
             swing {dc_cmlbuf_x1 swing_mv}
             vgs_off {dc_cmlbuf_x1 vgs_off_mv}
             speed speed_cmlbuf_x1
-            rate {speed_cmlbuf_x1 rate_gbps}
+            rate {rate_cmlbuf_x1 rate_gbps}
             hardened_rate {hardened_cmlbuf_x1 hardened_gbps}
         }
         cmllat_x1 {
@@ -58,6 +67,12 @@ namespace eval measured {
             error "no view description of $name; there is one of [join [dict keys $cells] {, }]"
         }
         dict get $cells $name
+    }
+
+    # whether a bench runs at a corner
+    proc runs_at {bench corner} {
+        variable bench_corners
+        expr {![dict exists $bench_corners $bench] || $corner in [dict get $bench_corners $bench]}
     }
 
     proc is_number {text} {

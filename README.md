@@ -51,7 +51,7 @@ In Magic, started with the kit's magicrc:
 | `make lef`, `make views` | copy the rebuilt LEF, datasheets and Verilog into lef/, datasheet/ and verilog/ for committing |
 | `make test` | cells, rules, sim, `signoff run signoff/polder.toml`, the pending list and the unit tests |
 
-The Verilog specify step takes the slower of ss and ss_cold, so `make sim` needs both of those corners.
+The Verilog specify step takes the slower of ss and ss_cold, so `make sim` needs both of those corners. `make sim` runs every bench and corner in one `signoff sim`, with as many ngspice runs at a time as the machine has cores, or `JOBS=N`.
 
 ## Files
 

@@ -11,41 +11,38 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | --- | --- | --- | --- | --- |
 | Output swing, single-ended | 713 | 678 | 707 | mV |
 | VGS_off margin | 59 | 51 | 47 | mV |
-| Supply current | 227.3 | 191.4 | 204.3 | uA |
-| Highest data rate | 0.21 | 0.18 | 0.19 | Gb/s |
+| Supply current | 222.1 | 186.7 | 193.8 | uA |
+| Highest data rate, at least | 142 | 125 | 127 | Mb/s |
+| Hardened data rate, at least | 101 | - | 81 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 125 MHz clock, with a fanout of four. The highest data rate is that of alternating bits at which both outputs still swing 450 mV with a fanout of four.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
 
 ## Delay
 
-Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 1 | 637 | 709 | 679 |
-| A to Y | fall | 1 | 637 | 709 | 678 |
-| A to Y | rise | 4 | 1564 | 1650 | 1633 |
-| A to Y | fall | 4 | 1487 | 1513 | 1511 |
-| A to Y_N | rise | 1 | 637 | 709 | 678 |
-| A to Y_N | fall | 1 | 637 | 709 | 679 |
-| A to Y_N | rise | 4 | 1487 | 1513 | 1511 |
-| A to Y_N | fall | 4 | 1564 | 1650 | 1633 |
-| A_N to Y | rise | 1 | 637 | 709 | 679 |
-| A_N to Y | fall | 1 | 637 | 709 | 678 |
-| A_N to Y | rise | 4 | 1564 | 1650 | 1633 |
-| A_N to Y | fall | 4 | 1487 | 1513 | 1511 |
-| A_N to Y_N | rise | 1 | 637 | 709 | 678 |
-| A_N to Y_N | fall | 1 | 637 | 709 | 679 |
-| A_N to Y_N | rise | 4 | 1487 | 1513 | 1511 |
-| A_N to Y_N | fall | 4 | 1564 | 1650 | 1633 |
+| A to Y | rise | 1 | 644 | 717 | 690 |
+| A to Y | fall | 1 | 644 | 717 | 690 |
+| A to Y | rise | 4 | 2167 | 2351 | 2349 |
+| A to Y | fall | 4 | 2165 | 2347 | 2351 |
+| A to Y_N | rise | 1 | 644 | 717 | 690 |
+| A to Y_N | fall | 1 | 644 | 717 | 690 |
+| A to Y_N | rise | 4 | 2165 | 2347 | 2351 |
+| A to Y_N | fall | 4 | 2167 | 2351 | 2349 |
+| A_N to Y | rise | 1 | 644 | 717 | 690 |
+| A_N to Y | fall | 1 | 644 | 717 | 690 |
+| A_N to Y | rise | 4 | 2167 | 2351 | 2349 |
+| A_N to Y | fall | 4 | 2165 | 2347 | 2351 |
+| A_N to Y_N | rise | 1 | 644 | 717 | 690 |
+| A_N to Y_N | fall | 1 | 644 | 717 | 690 |
+| A_N to Y_N | rise | 4 | 2165 | 2347 | 2351 |
+| A_N to Y_N | fall | 4 | 2167 | 2351 | 2349 |
 
 ## Measurement
 
 The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1.08 V, -40 C). tools/measure.tcl made the table with signoff 1.6c, through these runs:
 
-    signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner tt
-    signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner tt
-    signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner ss
-    signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner ss
-    signoff sim signoff/polder.toml dc_cmlbuf_x1 --corner ss_cold
-    signoff sim signoff/polder.toml speed_cmlbuf_x1 --corner ss_cold
+    signoff sim signoff/polder.toml dc_cmlbuf_x1 speed_cmlbuf_x1 rate_cmlbuf_x1 --corner tt,ss,ss_cold
+    signoff sim signoff/polder.toml hardened_cmlbuf_x1 step_cmlbuf_x1 --corner tt,ss_cold

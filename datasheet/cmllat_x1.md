@@ -12,9 +12,10 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | Output swing, single-ended | 710 | 674 | 702 | mV |
 | VGS_off margin | 56 | 48 | 43 | mV |
 | Supply current | 229.7 | 193.6 | 205.6 | uA |
-| Highest toggle clock, at least | 225 | 200 | 225 | MHz |
+| Highest toggle clock, at least | 240 | 202 | 213 | MHz |
+| Hardened toggle clock, at least | 60 | - | 54 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase, still divide by two with both outputs swinging 450 mV. The bench finds it by bisection in steps of 25 MHz and states the highest clock that divided, so the figure is a lower bound.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
 
 ## Delay
 
@@ -22,26 +23,22 @@ Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 i
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| D to Q | rise | 4 | 2734 | 2996 | 2928 |
-| D to Q | fall | 4 | 2712 | 2961 | 2910 |
-| D to Q_N | rise | 4 | 2712 | 2961 | 2910 |
-| D to Q_N | fall | 4 | 2734 | 2996 | 2928 |
-| D_N to Q | rise | 4 | 2734 | 2996 | 2928 |
-| D_N to Q | fall | 4 | 2712 | 2961 | 2910 |
-| D_N to Q_N | rise | 4 | 2712 | 2961 | 2910 |
-| D_N to Q_N | fall | 4 | 2734 | 2996 | 2928 |
-| CK to Q | rise | 4 | 3030 | 3335 | 3265 |
-| CK to Q | fall | 4 | 3020 | 3323 | 3257 |
-| CK to Q_N | rise | 4 | 3020 | 3323 | 3257 |
-| CK to Q_N | fall | 4 | 3030 | 3335 | 3265 |
+| D to Q | rise | 4 | 2732 | 2998 | 2926 |
+| D to Q | fall | 4 | 2711 | 2963 | 2909 |
+| D to Q_N | rise | 4 | 2711 | 2963 | 2909 |
+| D to Q_N | fall | 4 | 2732 | 2998 | 2926 |
+| D_N to Q | rise | 4 | 2732 | 2998 | 2926 |
+| D_N to Q | fall | 4 | 2711 | 2963 | 2909 |
+| D_N to Q_N | rise | 4 | 2711 | 2963 | 2909 |
+| D_N to Q_N | fall | 4 | 2732 | 2998 | 2926 |
+| CK to Q | rise | 4 | 3033 | 3335 | 3264 |
+| CK to Q | fall | 4 | 3023 | 3323 | 3254 |
+| CK to Q_N | rise | 4 | 3023 | 3323 | 3254 |
+| CK to Q_N | fall | 4 | 3033 | 3335 | 3264 |
 
 ## Measurement
 
 The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1.08 V, -40 C). tools/measure.tcl made the table with signoff 1.6c, through these runs:
 
-    signoff sim signoff/polder.toml dc_cmllat_x1 --corner tt
-    signoff sim signoff/polder.toml speed_cmllat_x1 --corner tt
-    signoff sim signoff/polder.toml dc_cmllat_x1 --corner ss
-    signoff sim signoff/polder.toml speed_cmllat_x1 --corner ss
-    signoff sim signoff/polder.toml dc_cmllat_x1 --corner ss_cold
-    signoff sim signoff/polder.toml speed_cmllat_x1 --corner ss_cold
+    signoff sim signoff/polder.toml dc_cmllat_x1 speed_cmllat_x1 --corner tt,ss,ss_cold
+    signoff sim signoff/polder.toml hardened_cmllat_x1 step_cmllat_x1 --corner tt,ss_cold

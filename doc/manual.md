@@ -194,14 +194,40 @@ Each bench is an ngspice deck that signoff runs on the extracted netlists. It ta
 | bias | cmlbias | tail_ua, startup_errors | bias_tail, bias_startup |
 | dc_cmlbuf_x1 | cmlbuf_x1 | vgs_off_mv, swing_mv | cmlbuf_x1_vgs_off, cmlbuf_x1_swing |
 | dc_cmllat_x1 | cmllat_x1 | vgs_off_mv, swing_mv | cmllat_x1_vgs_off, cmllat_x1_swing |
-| speed_cmlbuf_x1 | cmlbuf_x1 | delay_ps, delay_fo1_ps, rise_ps, fall_ps, rise_fo1_ps, fall_fo1_ps, current_ua, rate_gbps | cmlbuf_x1_delay |
+| speed_cmlbuf_x1 | cmlbuf_x1 | delay_ps, delay_fo1_ps, rise_ps, fall_ps, rise_fo1_ps, fall_fo1_ps, current_ua | cmlbuf_x1_delay |
+| rate_cmlbuf_x1 | cmlbuf_x1 | rate_gbps | none |
 | speed_cmllat_x1 | cmllat_x1 | toggle_ghz, delay_ps, clk_q_ps, track_rise_ps, track_fall_ps, clk_q_rise_ps, clk_q_fall_ps, current_ua | none |
+| hardened_cmlbuf_x1 | cmlbuf_x1 | hardened_gbps | none |
+| hardened_cmllat_x1 | cmllat_x1 | hardened_ghz | none |
+| step_cmlbuf_x1 | cmlbuf_x1 | estimate_gbps, eye_estimate_gbps | none |
+| step_cmllat_x1 | cmllat_x1 | estimate_ghz | none |
 
 The bias bench prints tail_ua twice, once for a cmlbias with one cmlbuf_x1 load and once for a cmlbias with sixteen. The current is read in a copy of the tail device whose drain is held at the tail voltage of a real load, because a device inside an extracted cell cannot be probed. startup_errors counts the supply ramps (1 us and 1 ms) after which VBN has not settled within 10% of its operating-point value.
 
 dc_cmlbuf_x1 solves the operating point in both input states. dc_cmllat_x1 runs one transient in which the latch tracks D = 1, holds it while D falls, tracks D = 0 and holds it while D rises, and it reads each state long after its last edge. Its vgs_off_mv covers the clock, sample and hold pairs and the load.
 
-speed_cmlbuf_x1 times the differential crossings of a cmlbuf_x1. delay_ps is its slower edge with a fanout of four, and delay_fo1_ps the slower edge with a fanout of one. current_ua is the mean supply current of the fanout-of-four cell, and rate_gbps is the highest rate of alternating bits at which both of its outputs still swing the limit of the swing row. speed_cmllat_x1 finds toggle_ghz by bisection on a divide-by-two loop of two cmllat_x1, and it times D to Q in track and CK to Q on a separate latch with a fanout of four.
+speed_cmlbuf_x1 times the differential crossings of a cmlbuf_x1 on a 62.5 MHz clock. delay_ps is its slower edge with a fanout of four, and delay_fo1_ps the slower edge with a fanout of one. The cmlbuf_x1 that drives the device under test has the same fanout, as in a chain of equal stages. current_ua is the mean supply current of the fanout-of-four cell. rate_cmlbuf_x1 gives rate_gbps, the highest rate of a PRBS-7 pattern (x^7 + x^6 + 1) at which the eye of the same fanout-of-four cell is open by the limit of the swing row on both outputs: at the centre of each of 127 bits, the lowest high level of an output must stand 450 mV above its highest low level. The centre of a bit is its boundary plus the output's latency, which is taken on a lead edge from a settled state, plus half a bit. speed_cmllat_x1 finds toggle_ghz on a divide-by-two loop of two cmllat_x1, each clocked through its own cmlbuf_x1 from a clock that another cmlbuf_x1 shapes, and it times D to Q in track and CK to Q on a separate latch with a fanout of four. A clock passes when the output period stays within 2% of two clock periods and both outputs swing 450 mV.
+
+Every rate is found by bisection on its logarithm, and the figure is the highest step that passed. A search that never passed prints no figure, and one that never failed prints its figure and a note.
+
+| Figure | Band | Steps | Last step |
+|---|---|---|---|
+| toggle_ghz | 50 MHz to 1.6 GHz | 8 | 1.4% |
+| rate_gbps | 25 Mb/s to 1.6 Gb/s | 8 | 1.6% |
+| hardened_ghz | 12.5 MHz to 400 MHz | 7 | 2.8% |
+| hardened_gbps | 25 Mb/s to 1.6 Gb/s | 7 | 3.3% |
+
+`make sim` runs the hardened and step benches at tt and ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. The sweep is one `signoff sim` for each set of corners.
+
+### Hardened rate
+
+The inverted-source rule is judged in static states, and it holds in operation only while the levels settle within each bit. The hardened rate is the highest rate at which every judged pair has VGS_off at or below 0 V by the end of every half period or bit. Above it, leakage that dose opens in an off-side device is not turned off for the whole bit. Each datasheet gives the hardened rate beside the toggle clock or the data rate. Both hardened figures are nominal, because the searches do not run the kit's mismatch models (signoff/pending).
+
+hardened_cmllat_x1 runs the divider of speed_cmllat_x1 with a cmlbuf_x1 after the second latch. It judges the pairs of both clock drivers, the clock, sample and hold pairs of both latches and the pair of that buffer. The shaping cmlbuf_x1 is steered by ideal levels and is not judged, as the static benches do not judge a driver. On every clock edge of four periods, after four periods to settle, the bench finds where the shaped clock and the two latch clocks have moved 2 mV toward their crossing. The drivers' pairs are read 10 ps before the onset of the shaped clock, and the latches' pairs and the buffer's 10 ps before the earlier onset of the latch clocks. A clock also fails when the divider stops dividing.
+
+hardened_cmlbuf_x1 sends a PRBS-7 pattern through a cmlbuf_x1 driver into a chain of four cmlbuf_x1 and a load cmlbuf_x1, and every one of these outputs has a fanout of four. It judges the pairs of the four stages and of the load. Each pair is judged by its least VGS_off in the second half of every bit of 127 bits, after 10 bits to settle, up to the time at which its gates cross when the next bit differs. That time is the latency of the pair's gate node, taken on a lead edge from a settled state. The least value lies just before the gates turn wherever a pattern moves the crossing within half a bit.
+
+The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. The tests in tests/hardened.test compare each pair of figures at one corner.
 
 ### Faults
 
