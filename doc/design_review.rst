@@ -64,7 +64,7 @@ Findings
      - medium
      - The 150 ps target for a fanout of four had no feasible point. An ideal buffer gave 312 ps with a 10 um pair and 600 ps with a 20 um pair, while the rule needs 20 um or more at 200 uA. The 2 GHz toggle row failed with it.
      - Cells are sized for the rule first. The stretch rows are restated at tt as the goal (300 ps delay and 1.0 GHz toggle rate), and speed is gained only by means that keep the rule.
-     - speed_cmlbuf_x1 measures the cmlbuf_x1_delay row at 2167 ps with a fanout of four at tt on the extracted netlist (`make sim`, with a driver that has a fanout of four as well), against the 300 ps goal, and the unmet goal stands in the pending list as ``miss:goal:cmlbuf_x1_delay``. The cmldff_x1_toggle row waits for cmldff_x1 (``todo:study:speed``). The sizing study (doc/sizing.md) gives the price of the rule in delay for narrower input pairs.
+     - speed_cmlbuf_x1 measures the cmlbuf_x1_delay row at 2167 ps with a fanout of four at tt on the extracted netlist (``make sim``, with a driver that has a fanout of four as well), against the 300 ps goal, and the unmet goal stands in the pending list as ``miss:goal:cmlbuf_x1_delay``. The cmldff_x1_toggle row waits for cmldff_x1 (``todo:study:speed``). The sizing study (doc/sizing.md) gives the price of the rule in delay for narrower input pairs.
    * - R11
      - medium
      - The CI stages summed to 58 of 60 minutes without an upset stage, while the upset study needed about 3,600 transients (8 minutes or more on 2 cores before extraction).
