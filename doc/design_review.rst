@@ -161,12 +161,12 @@ The benches of the hardened rate, the PRBS-7 data rate, the finer divider search
      - medium
      - The instants came from the ideal clock edge and not from the latches' clocks, so the figure moved with the latency of the clock path, and they were taken by grid index. At 58.5 MHz the buffer after the second latch read -4.7 mV at the bench's instant and -10.0 mV at the onset of that latch's clock. On a grid four times finer the value at the same clock moved from -0.40 to -2.77 mV.
      - On every edge the bench finds the onset of the shaped clock (for the drivers) and the earlier onset of the two latch clocks (for the latches and the buffer), each where the clock has moved 2 mV toward its crossing. Every pair is read 10 ps before its onset, on the points of the transient.
-     - The comparison with step_cmllat_x1, which takes the same onsets on a 25 MHz clock (test hardened-second-divider). The figure was not rerun on a finer grid.
+     - The comparison with step_cmllat_x1, which takes the same onsets on a 25 MHz clock (test hardened-second-divider). With a step limit of 400 points a period instead of 100 the search at ss_cold took the same steps to the same 53.9 MHz, and each judged value moved by at most 0.3 mV (a ``signoff sim`` of a copy of the bench).
    * - H5
      - medium
      - The chain judged each pair one or two grid points before the input of its driving stage had moved a tenth of the way. At 251 Mb/s that is about 0.6 ns before the pair's own gates move, so the bench read up to 31 mV above the least value that the pair reached before its gates turned. The snapping to the grid moved the figure from 243 Mb/s at 20 points a bit to 259 Mb/s at 100.
      - Each pair is judged by its least VGS_off in the second half of every bit, up to the time at which its gates cross when the next bit differs (their latency on a lead edge from a settled state). The value is read on the points of the transient.
-     - The comparison with the superposed step response of step_cmlbuf_x1 (test hardened-second-chain). The figure was not rerun on a finer grid.
+     - The comparison with the superposed step response of step_cmlbuf_x1 (test hardened-second-chain). With a step limit of 40 points a bit instead of 10 the search at ss_cold gave 83.2 Mb/s against 80.5 Mb/s, one step of the bisection higher, so the coarser step of the bench errs low by up to one step (a ``signoff sim`` of a copy of the bench).
    * - H6
      - low
      - A first version passed a rate only while the latency of the last node was shorter than the time after the last bit less one bit, so every bit longer than about 8 ns failed whatever VGS_off was.
