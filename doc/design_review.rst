@@ -131,7 +131,7 @@ A review of the change of the operating point and of the shifter bypass raised f
 Hardened-rate benches
 ---------------------
 
-The benches of the hardened rate, the PRBS-7 data rate, the finer divider search and the planned joint sizing search were reviewed before they landed, on the extracted cells at ss_cold. Each case below was shown by a run unless it says that it was found by reasoning.
+A review of the benches of the hardened rate, the PRBS-7 data rate and the finer divider search, and of the plan of the joint sizing search, hunted for faults before they landed, on the extracted cells at ss_cold. It did not look at the step benches, the view tools, the tt and ss corners or the dose bench that will use the hardened rate. Each case below was shown by a run unless it says that it was found by reasoning.
 
 .. list-table::
    :header-rows: 1
