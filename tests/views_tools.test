@@ -137,9 +137,9 @@ speed_cmlbuf_x1,current_ua,227.32,uA
         lassign $saved measure::root measure::signoff
     } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1, rate_cmlbuf_x1, hardened_cmlbuf_x1, step_cmlbuf_x1 at tt failed} {}}
 
-    ::test views-measure-corners {the hardened and step benches run at tt and ss_cold, every other bench at each asked corner} -body {
+    ::test views-measure-corners {the rate, hardened and step benches run at tt and ss_cold, every other bench at each asked corner} -body {
         list [measure::bench_corners hardened_cmllat_x1 {tt ss ss_cold}] [measure::bench_corners step_cmlbuf_x1 {ss}] \
-            [measure::bench_corners rate_cmlbuf_x1 {tt ss ss_cold}] [measure::bench_corners dc_cmllat_x1 {ss_cold tt}]
+            [measure::bench_corners speed_cmlbuf_x1 {tt ss ss_cold}] [measure::bench_corners dc_cmllat_x1 {ss_cold tt}]
     } -result {{tt ss_cold} {} {tt ss ss_cold} {ss_cold tt}}
 
     variable latch_log {
@@ -275,10 +275,10 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | Output swing, single-ended | 713 | 678 | 707 | mV |
 | VGS_off margin | 59 | 51 | 0 | mV |
 | Supply current | 227.3 | 191.4 | 204.3 | uA |
-| Highest data rate, at least | 206 | 177 | 191 | Mb/s |
+| Highest data rate, at least | 206 | - | 191 | Mb/s |
 | Hardened data rate, at least | 191 | - | 158 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at tt and ss_cold only.
 
 ## Delay
 

@@ -172,7 +172,8 @@ namespace eval datasheet {
                 "Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states\
                  the highest rate that passed." \
                 "The hardened data rate is a nominal figure, because the kit's mismatch models are not\
-                 applied to it, and it is measured at tt and ss_cold only."]]
+                 applied to it." \
+                "Both rates are measured at tt and ss_cold only."]]
         }
         lappend lines ""
 

@@ -5,8 +5,10 @@ namespace eval measured {
     variable corner_order {tt ss ss_cold ff sf fs}
 
     # benches that run only at some corners, to keep the sweep within the time of a CI run
-    # The hardened rates are stated at tt and ss_cold, where the rule is tightest.
+    # The hardened rates are stated at tt and ss_cold, where the rule is tightest, and the data rate
+    # beside them.
     variable bench_corners {
+        rate_cmlbuf_x1 {tt ss_cold}
         hardened_cmlbuf_x1 {tt ss_cold}
         hardened_cmllat_x1 {tt ss_cold}
         step_cmlbuf_x1 {tt ss_cold}

@@ -217,7 +217,7 @@ Every rate is found by bisection on its logarithm, and the figure is the highest
 | hardened_ghz | 12.5 MHz to 400 MHz | 7 | 2.8% |
 | hardened_gbps | 25 Mb/s to 1.6 Gb/s | 7 | 3.3% |
 
-`make sim` runs the hardened and step benches at tt and ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. The sweep is one `signoff sim` for each set of corners.
+`make sim` runs the rate, hardened and step benches at tt and ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. The sweep is one `signoff sim` for each set of corners.
 
 ### Hardened rate
 
