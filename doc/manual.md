@@ -250,7 +250,7 @@ The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highes
 
 The figures of cmllat_x1 (swing, VGS_off margin, supply current, the highest clock of a divide-by-two, and the D to Q and CK to Q delays) are in the cmllat_x1 datasheet, made by the same `make sim`, and its Verilog model takes its specify delays from that table.
 
-The Sizing study gives the schematic figures of the chosen sizing and of each swept point at tt, ss and ss_cold, with the delays for fanouts of one and four. `python3 benches/sizing/sizing.py` made it, on schematic netlists with the real cmlbias. The study also checks that its buffer at the chosen point equals the cmlbuf_x1 schematic.
+The sizing bench (benches/sizing/sizing.py) searches pair width, sink ratio, shift, bias ratio, clock pair width and a bypass capacitor jointly on schematic netlists with the real cmlbias, whose replica follows the pair's current density. It refuses every point that breaks the rule, the swing or the logic at tt, ss or ss_cold or the window at ss, then every point with a mismatch sample above 0 V among 30 seeded samples at ss_cold, and it gives the delays, the divider limit and the hardened rate of the rest. Its full study has not been run on the present benches yet, so doc/sizing.md still holds the one-axis study of the earlier bench (signoff/pending).
 
 The areas below are the sizes in the committed LEF files, which polder::views wrote (`make cells`) and signoff's rebuilt check holds equal to a fresh build. All cells have the template height, 26.88 um in the LEF files.
 
