@@ -46,7 +46,7 @@ and both the tail and the sinks need headroom:
     V_tail = VOH - VGS_on  >=  VDSsat(tail) + margin
     VOL                    >=  VDSsat(sink) + margin
 
-VGS_on is taken where the on device works, in triode at VDS = d + VGS_off and with its source at V_tail. A larger swing or shift helps the rule and costs headroom, so the cells are sized for the rule and the window first and for speed second. The Sizing study (section Method) states the margin and how each term is measured, and it sweeps the input pair width, the bias ratio, the sink ratio and the shift around the chosen point.
+VGS_on is taken where the on device works, in triode at VDS = d + VGS_off and with its source at V_tail. A larger swing or shift helps the rule and costs headroom, so the cells are sized for the rule and the window first and for speed second. The Sizing study (section Method) states the margin and how each term is measured, and it searches the input pair width, the sink ratio, the shift, the bias ratio, the clock pair width and a bypass capacitor jointly.
 
 ### cmlbias
 
@@ -250,7 +250,7 @@ The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highes
 
 The figures of cmllat_x1 (swing, VGS_off margin, supply current, the highest clock of a divide-by-two, and the D to Q and CK to Q delays) are in the cmllat_x1 datasheet, made by the same `make sim`, and its Verilog model takes its specify delays from that table.
 
-The sizing bench (benches/sizing/sizing.py) searches pair width, sink ratio, shift, bias ratio, clock pair width and a bypass capacitor jointly on schematic netlists with the real cmlbias, whose replica follows the pair's current density. It refuses every point that breaks the rule, the swing or the logic at tt, ss or ss_cold or the window at ss, then every point with a mismatch sample above 0 V among 30 seeded samples at ss_cold, and it gives the delays, the divider limit and the hardened rate of the rest. Its full study has not been run on the present benches yet, so doc/sizing.md still holds the one-axis study of the earlier bench (signoff/pending).
+The sizing bench (benches/sizing/sizing.py) searches pair width, sink ratio, shift, bias ratio, clock pair width and a bypass capacitor jointly on schematic netlists with the real cmlbias, whose replica follows the pair's current density. It refuses every point that breaks the rule, the swing or the logic at tt, ss or ss_cold or the window at ss, then every point with a mismatch sample above 0 V among 30 seeded samples at ss_cold, and it gives the delays, the divider limit and the hardened rate of the rest. doc/sizing.md holds its full study, which names the command and the benches it ran. That study chose a 30 um pair with a sink of 1/10, the reference at 1.05 times its length and a bypass of 400 fF; the cells have not moved to that point yet (signoff/pending, todo:design:bypass).
 
 The areas below are the sizes in the committed LEF files, which polder::views wrote (`make cells`) and signoff's rebuilt check holds equal to a fresh build. All cells have the template height, 26.88 um in the LEF files.
 
