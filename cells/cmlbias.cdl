@@ -2,13 +2,13 @@
 .subckt cmlbias VBN VDD VSS
 
 * replica at the input pair's density
-XM1 replica_drain replica_gate VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+XM1 replica_drain replica_gate VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=2 m=1
 XR1 replica_gate replica_mid VSS rppd w=1u l=17.25u
 XR2 replica_mid replica_drain VSS rppd w=1u l=17.25u
 
 * reference resistor
-XR3 reference reference_mid VSS rppd w=1u l=20.4u
-XR4 reference_mid VSS VSS rppd w=1u l=20.4u
+XR3 reference reference_mid VSS rppd w=1u l=21.42u
+XR4 reference_mid VSS VSS rppd w=1u l=21.42u
 
 * matched sources
 XM2 replica_gate pbias VDD VDD sg13_lv_pmos w=40u l=2u ng=4 m=1

@@ -15,7 +15,7 @@ proc polder::family::cmlbias {drive guard} {
     set nmos {
         startup_pull  {w 1.2 l 0.13 nf 1} 0
         startup_sense {w 3.5 l 1.0 nf 1} 1
-        replica       {w 5.0 l 0.13 nf 2} 0
+        replica       {w 3.75 l 0.13 nf 2} 0
         diode         {w 7.0 l 1.0 nf 4} 1
         ota_a         {w 4.0 l 0.5 nf 4} 0
         ota_tail      {w 7.0 l 1.0 nf 1} 1
@@ -65,8 +65,8 @@ proc polder::family::cmlbias {drive guard} {
     set resistors {
         replica_upper {w 1.0 l 17.25}
         replica_lower {w 1.0 l 17.25}
-        reference_upper {w 1.0 l 20.4}
-        reference_lower {w 1.0 l 20.4}
+        reference_upper {w 1.0 l 21.42}
+        reference_lower {w 1.0 l 21.42}
     }
     set x $bank_x
     foreach {name size} $resistors {

@@ -5,11 +5,12 @@ proc polder::family::cmlbuf_sizes {drive} {
     switch -- $drive {
         1 {
             return {
-                pair {w 5.0 l 0.13 nf 8}
-                tail {w 7.0 l 1.0 nf 16}
-                sink {w 7.0 l 1.0 nf 1}
+                pair {w 5.0 l 0.13 nf 6}
+                tail {w 8.0 l 1.0 nf 14}
+                sink {w 5.6 l 1.0 nf 2}
                 load {w 1.0 l 14.3}
-                shift {w 0.5 l 12.5}
+                shift {w 0.5 l 7.81}
+                bypass {ff 420}
             }
         }
     }
@@ -29,8 +30,26 @@ proc polder::family::cmlbuf {drive guard} {
     set ring_x0 0.42
     set ring_y0 0.42
 
+    # The cell grows by whole sites on both sides until each bypass comb fits between its outer
+    # column (output wire and shifter) and the Metal3 halo of the pin column over the tail.
+    set site [polder::spec::get site_um]
+    set halo [polder::spec::get pin metal3_halo_um]
+    set head 0.37
+    set outer [expr {0.45 + 0.15 + 0.21 + 0.18 + [dict get $size shift w] + 0.18 + 0.21}]
+    # the comb ends the Metal2 space (Mn.b) below the load's upper pad, which reaches 0.3 um under its head
+    set comb_height [expr {[dict get $size load l] + 0.67 - 0.19 + $head / 2.0 - 0.52 - 0.02}]
+    set comb_w [polder::comb_width [dict get $size bypass ff] $comb_height -spine $head]
+    set need [expr {$outer + $comb_w + $halo}]
+    set start [expr {$ring_x0 + 0.15 + 0.6 + 0.8}]
+    set widths {}
+    foreach kind {sink pair tail} {
+        dict set widths $kind [expr {0.3 + [dict get $size $kind nf] * ([dict get $size $kind l] + 0.38)}]
+    }
+    set centre [expr {$start + [dict get $widths sink] + [dict get $widths pair] + 2 * $gap + [dict get $widths tail] / 2.0}]
+    set shift_sites [expr {max(0, int(ceil(($need - floor($centre / $site) * $site) / $site - 1e-9)))}]
+
     # nmos row, left to right
-    set x [expr {$ring_x0 + 0.15 + 0.6 + 0.8}]
+    set x [expr {$start + $shift_sites * $site}]
     set sink_n [polder::device sg13_lv_nmos {*}[polder::options [dict get $size sink]] -at [list $x $flip_y] -flip 1]
     set x [expr {[lindex [dict get $sink_n box] 2] + $gap}]
     set pair_a [polder::device sg13_lv_nmos {*}[polder::options [dict get $size pair]] -at [list $x $pair_y]]
@@ -43,8 +62,9 @@ proc polder::family::cmlbuf {drive guard} {
     set row_x1 [lindex [dict get $sink_p box] 2]
 
     # ring and width
+    set pin_n [expr {int(floor(([lindex [dict get $tail box] 0] + [lindex [dict get $tail box] 2]) / 2.0 / $site))}]
     set ring_x1 [expr {$row_x1 + 0.8 + 0.6 + 0.15}]
-    set width [polder::sites [expr {$ring_x1 + 0.42}]]
+    set width [polder::sites [expr {max($ring_x1 + 0.42 + $shift_sites * $site, [polder::track [expr {$pin_n + 1}]] + $need)}]]
     set ring_x1 [expr {$width - 0.42}]
     set pair_top [lindex [dict get $pair_a gate] 3]
     set tail_top [lindex [dict get $tail box] 3]
@@ -66,13 +86,16 @@ proc polder::family::cmlbuf {drive guard} {
     polder::rect metal2 $sx0 $sy0 $sx1 [expr {min($sy1, $ty1)}]
     polder::mark tail metal2 [expr {([lindex [dict get $tail drain] 0] + [lindex [dict get $tail drain] 2]) / 2.0}] [expr {($sy0 + min($sy1, $ty1)) / 2.0}]
 
-    # tail source to the ring's bottom edge, in the gaps beside the tail
+    # tail source to the ring's bottom edge, in the gaps beside the tail; the whole tail current
+    # leaves through these drops, so each has a column of vias and a wide Metal1, which keep the
+    # tail's sources within a fraction of a millivolt of the rail
     lassign [dict get $tail source] tx0 ty0 tx1 ty1
-    set ymid [expr {($ty0 + $ty1) / 2.0}]
+    set drop_top [expr {$ty1 - 0.35}]
     foreach {side gx} [list left [expr {[lindex [dict get $tail box] 0] - $gap / 2.0}] right [expr {[lindex [dict get $tail box] 2] + $gap / 2.0}]] {
-        polder::wire metal2 0.3 [list $gx $ymid [expr {$side eq "left" ? $tx0 : $tx1}] $ymid]
-        polder::via1 $gx $ymid
-        polder::wire metal1 0.25 [list $gx $ymid $gx $ring_y0]
+        set strap_x [expr {$side eq "left" ? $tx0 : $tx1}]
+        polder::rect metal2 [expr {min($gx - 0.2, $strap_x)}] $ty0 [expr {max($gx + 0.2, $strap_x)}] $drop_top
+        polder::via_column $gx $ty0 $drop_top
+        polder::rect metal1 [expr {$gx - 0.25}] $ring_y0 [expr {$gx + 0.25}] $drop_top
     }
 
     # sink sources: the first column's Metal1 straight up to the ring's top edge
@@ -82,55 +105,66 @@ proc polder::family::cmlbuf {drive guard} {
         polder::wire metal1 0.16 [list $qx $qy0 $qx $ring_y1]
     }
 
-    # resistors above the ring
+    # upper half, each side from the cell edge inwards: the output wire and the shifter in the
+    # outer column, then the bypass comb over the load, then the pin column over the tail
+    set comb_y0 [expr {$ring_y1 + 0.08 + 0.18 + 0.05}]
+    set top_limit [expr {$height - $rail - 0.18}]
+    set shift_l [dict get $size shift l]
     set load_l [dict get $size load l]
-    set load_top [expr {$height - $rail - 0.4}]
-    set load_y0 [expr {$load_top - $load_l - 0.86}]
-    set res_y0 $load_y0
-    if {$res_y0 < $ring_y1 + 0.65} {
-        error "polder: cmlbuf_x$drive loads are too long for the cell height"
-    }
-    set outer_n [expr {$ring_x0 + 0.15 + 0.6}]
-    set outer_p [expr {$ring_x1 - 0.15 - 0.6}]
-    set drain_n [polder::centre [dict get $pair_a drain]]
-    set drain_p [polder::centre [dict get $pair_b drain]]
-    set shift_n [polder::device rppd {*}[polder::options [dict get $size shift]] -at [list [expr {$outer_n + 0.6}] $res_y0]]
-    set shift_p [polder::device rppd {*}[polder::options [dict get $size shift]] -at [list [expr {$outer_p - 0.6 - [dict get $size shift w]}] $res_y0]]
-    set load_n [polder::device rppd {*}[polder::options [dict get $size load]] -at [list [expr {$drain_n - [dict get $size load w] / 2.0}] $load_y0]]
-    set load_p [polder::device rppd {*}[polder::options [dict get $size load]] -at [list [expr {$drain_p - [dict get $size load w] / 2.0}] $load_y0]]
+    foreach side {n p} pair [list $pair_a $pair_b] sink [list $sink_n $sink_p] \
+            drain_name {dy_n dy} out_name {Y_N Y} track [list $pin_n [expr {$pin_n + 1}]] {
+        set mirror [expr {$side eq "n" ? 1 : -1}]
+        set edge [expr {$side eq "n" ? 0.0 : $width}]
+        set wire_x [expr {$edge + $mirror * 0.45}]
+        set shift_x [expr {$edge + $mirror * (0.45 + 0.15 + 0.21 + 0.18 + [dict get $size shift w] / 2.0)}]
+        set comb_outer [expr {$shift_x + $mirror * ([dict get $size shift w] / 2.0 + 0.18 + 0.21)}]
+        set comb_inner [expr {[polder::track $track] - $mirror * $halo}]
+        set comb_x0 [expr {min($comb_outer, $comb_inner)}]
+        set comb_x1 [expr {max($comb_outer, $comb_inner)}]
 
-    # loads to VDD; their upper Metal2 pads need the minimum area
-    foreach device [list $load_n $load_p] {
-        lassign [dict get $device t1] rx ry
+        # the load under the comb, over the pair's drains, its lower head on the comb's lower spine
+        set drain_x [polder::centre [dict get $pair drain]]
+        # the spine is as tall as the rppd head's Metal2, which lands on it
+        set spine_mid [expr {$comb_y0 + $head / 2.0}]
+        set load [polder::device rppd {*}[polder::options [dict get $size load]] \
+            -at [list [expr {$drain_x - [dict get $size load w] / 2.0}] [expr {$spine_mid - 0.19}]]]
+        lassign [dict get $load t1] rx ry
+        if {$ry + 0.3 > $height - $rail / 2.0} {
+            error "polder: cmlbuf_x$drive loads are too long for the cell height"
+        }
         polder::wire metal1 0.3 [list $rx $ry $rx [expr {$height - $rail / 2.0}]]
         polder::rect metal2 [expr {$rx - 0.18}] [expr {$ry - 0.3}] [expr {$rx + 0.18}] [expr {$ry + 0.185}]
-    }
+        lassign [dict get $load box] lx0 - lx1 -
+        set comb [polder::fingercap $comb_x0 $comb_y0 $comb_x1 [expr {$ry - 0.52}] [dict get $size bypass ff] \
+            -spine $head -clear [list $lx0 $lx1]]
+        polder::mark $drain_name metal2 $drain_x $spine_mid
 
-    # drains up to the loads, shifters in at their lower ends
-    foreach {pair load shift name} [list $pair_a $load_n $shift_n dy_n $pair_b $load_p $shift_p dy] {
+        # the pair's drains up to the lower spine
         lassign [dict get $pair drain] dx0 dy0 dx1 dy1
-        lassign [dict get $load t2] lx ly
-        polder::wire metal2 0.3 [list $lx [expr {($dy0 + $dy1) / 2.0}] $lx $ly]
-        lassign [dict get $shift t2] hx hy
-        polder::wire metal2 0.3 [list $hx $hy $lx $hy]
-        polder::mark $name metal2 $lx [expr {$hy}]
-    }
+        polder::wire metal2 0.3 [list $drain_x [expr {($dy0 + $dy1) / 2.0}] $drain_x $spine_mid]
 
-    # outputs: shifter top, down the outer gap to the sink drain
-    set pins_x [expr {([lindex [dict get $tail box] 0] + [lindex [dict get $tail box] 2]) / 2.0}]
-    set pin_n [expr {int(floor($pins_x / [polder::spec::get site_um]))}]
-    set out_y [expr {$res_y0 + 2.0}]
-    foreach {sink shift outer name track} [list $sink_n $shift_n $outer_n Y_N $pin_n $sink_p $shift_p $outer_p Y [expr {$pin_n + 1}]] {
-        lassign [dict get $shift t1] hx hy
+        # the shifter beside the comb, its lower head on the lower spine's Metal1
+        set shift [polder::device rppd {*}[polder::options [dict get $size shift]] \
+            -at [list [expr {$shift_x - [dict get $size shift w] / 2.0}] [expr {$spine_mid - 0.19}]]]
+        lassign [dict get $shift t2] hx hy
+        polder::wire metal1 0.29 [list $hx $hy [expr {$side eq "n" ? $comb_x0 : $comb_x1}] $hy]
+        polder::rect metal2 [expr {$hx - 0.18}] [expr {$hy - 0.3}] [expr {$hx + 0.18}] [expr {$hy + 0.185}]
+
+        # output: the upper spine, the outer wire down to the sink drain and past the shifter's upper head
+        lassign [dict get $comb top] tx0 ty0 tx1 ty1
+        set top_y [expr {($ty0 + $ty1) / 2.0}]
+        lassign [dict get $shift t1] sx sy
         lassign [dict get $sink drain] kx0 ky0 kx1 ky1
         set ky [expr {($ky0 + $ky1) / 2.0}]
-        set kx [expr {$outer < $hx ? $kx0 : $kx1}]
-        polder::wire metal2 0.3 [list $hx $hy $outer $hy $outer $ky $kx $ky]
+        set kx [expr {$side eq "n" ? $kx0 : $kx1}]
+        polder::wire metal2 0.29 [list [expr {$side eq "n" ? $tx0 : $tx1}] $top_y $wire_x $top_y $wire_x $ky $kx $ky]
+        polder::wire metal2 0.29 [list $sx $sy $wire_x $sy]
+
+        # output pin at the upper spine, reached by the spine's Metal1 across the halo
         set px [polder::track $track]
-        polder::via1 $outer $out_y
-        set pin [polder::pin $name $track [expr {$out_y - 0.125}] output]
-        polder::wire metal1 0.25 [list $outer $out_y $px $out_y]
-        polder::via1 $px $out_y
+        polder::wire metal1 0.29 [list [expr {$side eq "n" ? $tx1 : $tx0}] $top_y $px $top_y]
+        polder::via1 $px $top_y
+        polder::pin $out_name $track [expr {$top_y - 0.125}] output
     }
 
     # inputs: pins over the tail, jogs over the ring to the pair gate bars

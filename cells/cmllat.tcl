@@ -4,13 +4,14 @@ proc polder::family::cmllat_sizes {drive} {
     switch -- $drive {
         1 {
             return {
-                pair {w 5.0 l 0.13 nf 8}
-                hold {w 5.0 l 0.13 nf 8}
-                clock {w 8.0 l 0.13 nf 10}
-                tail {w 7.0 l 1.0 nf 16}
-                sink {w 7.0 l 1.0 nf 1}
+                pair {w 5.0 l 0.13 nf 6}
+                hold {w 5.0 l 0.13 nf 6}
+                clock {w 7.5 l 0.13 nf 8}
+                tail {w 8.0 l 1.0 nf 14}
+                sink {w 5.6 l 1.0 nf 2}
                 load {w 1.0 l 14.3}
-                shift {w 0.5 l 12.5}
+                shift {w 0.5 l 7.81}
+                bypass {ff 540}
             }
         }
     }
@@ -54,9 +55,21 @@ proc polder::family::cmllat {drive guard} {
 
     # resistor bank, its feet under the channel and its heads above it
     set channel_y0 [expr {$ring_y1 + 0.08 + 0.3}]
-    set nets {Q_N Q dq_n dq t_sample t_hold D D_N CK CK_N}
+    set nets {Q_N dq_n dq Q t_sample t_hold D D_N CK CK_N}
     set channel_y1 [expr {$channel_y0 + [llength $nets] * 0.52}]
-    set x [expr {$ring_x1 + 0.15 + 1.0}]
+    # the combs stand between the pins at the left edge and the bank, which moves right when
+    # the two combs need more room than the ring gives
+    set site [polder::spec::get site_um]
+    set first [expr {int(ceil(1.0 / $site))}]
+    set last [polder::track [expr {$first + 5}]]
+    set halo [polder::spec::get pin metal3_halo_um]
+    set comb_y0 [expr {$channel_y1 + 0.3}]
+    set comb_y1 [expr {$height - $rail - 0.22}]
+    set span [polder::comb_width [dict get $size bypass ff] [expr {$comb_y1 - $comb_y0 - 0.02}]]
+    set combs_x0 [expr {$last + max($halo, 0.12 + 0.21 + 0.15 + 0.15 + 0.21)}]
+    set combs_x1 [expr {$combs_x0 + 2 * $span + 4 * (0.15 + 0.21) + 0.9}]
+    set x [expr {max($ring_x1 + 0.15, $combs_x1) + 1.0}]
+    set bank_x0 $x
     foreach name {load_n shift_n load_p shift_p} kind {load shift load shift} {
         set l [dict get $size $kind l]
         set y [expr {max(1.9, $channel_y1 + 0.4 + 0.19 - $l - 0.67)}]
@@ -91,9 +104,19 @@ proc polder::family::cmllat {drive guard} {
         polder::mark $net metal2 [expr {($ex0 + $ex1) / 2.0}] [expr {($ey0 + $ey1) / 2.0}]
     }
 
-    # vss: sources of the tail and the sinks up to the ring's top edge
+    # vss: sources of the tail and the sinks up to the ring's top edge, and the tail's also down
+    # the gaps beside it to the ring's bottom edge, with a column of vias and a wide Metal1 each,
+    # because the whole tail current leaves there
     foreach name {sink_n tail sink_p} {
         polder::source_drop [dict get $d $name] $ring_y1
+    }
+    lassign [dict get $d tail source] tx0 ty0 tx1 ty1
+    set drop_top [expr {$ty1 - 0.35}]
+    foreach {side gx} [list left [expr {[lindex [dict get $d tail box] 0] - $gap / 2.0}] right [expr {[lindex [dict get $d tail box] 2] + $gap / 2.0}]] {
+        set strap_x [expr {$side eq "left" ? $tx0 : $tx1}]
+        polder::rect metal2 [expr {min($gx - 0.2, $strap_x)}] $ty0 [expr {max($gx + 0.2, $strap_x)}] $drop_top
+        polder::via_column $gx $ty0 $drop_top
+        polder::rect metal1 [expr {$gx - 0.25}] $ring_y0 [expr {$gx + 0.25}] $drop_top
     }
 
     # loads to VDD; their upper Metal2 pads need the minimum area
@@ -122,15 +145,33 @@ proc polder::family::cmllat {drive guard} {
         }
     }
 
-    # pins above the channel, each pair on adjacent tracks, over the clock pair
-    set site [polder::spec::get site_um]
-    set first [expr {int(ceil(([lindex [dict get $d clock_a box] 0] + 1.5) / $site))}]
+    # pins above the channel at the left edge, each pair on adjacent tracks
     set pin_y [expr {$channel_y1 + 0.6}]
     set track $first
     foreach {name direction} {D input D_N input CK input CK_N input Q output Q_N output} {
         set pin [polder::pin $name $track $pin_y $direction]
         lappend risers [list $name [lindex $pin 0] $pin_y]
         incr track
+    }
+
+    # bypass combs above the channel; each output comes down beside its comb and each drain from
+    # the middle of the lower spine
+    set x0 $combs_x0
+    foreach {drain out} {dq_n Q_N dq Q} {
+        set wire_x [polder::free_x [expr {$x0 - 0.21 - 0.15}] $out $risers]
+        set x0 [expr {$wire_x + 0.15 + 0.21}]
+        set comb [polder::fingercap $x0 $comb_y0 [expr {$x0 + $span}] $comb_y1 [dict get $size bypass ff]]
+        lassign [dict get $comb bottom] bx0 by0 bx1 by1
+        lassign [dict get $comb top] tx0 ty0 tx1 ty1
+        set bottom_x [polder::free_x [expr {($bx0 + $bx1) / 2.0}] $drain $risers]
+        lappend risers [list $drain $bottom_x [expr {($by0 + $by1) / 2.0}]]
+        set top_y [expr {($ty0 + $ty1) / 2.0}]
+        polder::wire metal2 0.29 [list $tx0 $top_y $wire_x $top_y $wire_x $comb_y0]
+        lappend risers [list $out $wire_x $comb_y0]
+        if {[lindex [dict get $comb box] 2] > $bank_x0 - 1.0 + 1e-9} {
+            error "polder: cmllat_x$drive comb of $out reaches the resistor bank"
+        }
+        set x0 [expr {$x0 + $span + 2 * (0.15 + 0.21)}]
     }
     polder::channel $channel_y0 0.52 $nets $risers
     return $width

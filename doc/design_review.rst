@@ -121,12 +121,12 @@ A review of the change of the operating point and of the shifter bypass raised f
      - medium
      - Magic's ``lef write -hide`` wrote two separate Metal3 blocks of a test cell as one obstruction rectangle over a Metal2 pin between them. Two bypass capacitors of 200 fF need about 315 um² of cmlbuf_x1, which is all the room above the pins, so any Metal3 between them leaves Y and Y_N with no access point.
      - A Metal3-free column with an access halo over each pin column, in spec/template.json and checked by rules/polder.drc, and access windows kept in the LEF.
-     - Not built yet. Pending as ``todo:design:bypass``.
+     - The rule template.metal3 (halo 0.72 um, see B6) with the tests rules-metal3-halo and rules-metal3-inside, which pass Metal3 at the halo and fail it 0.005 um inside. tools/lefmetal3.py writes the Metal3 obstruction as one rectangle for each stretch between the columns, with the tests lef-columns and lef-in-column. The pin-access report of the demonstrators is not built yet (``todo:tool:pin_access``).
    * - V4
      - medium
      - Nothing that gates CI sees the bypass. signoff's LVS does not compare a capacitor without a model, the static levels are equal to 0.1 mV with and without it, and the speed rows are stretch rows, so a capacitor extracted at a third of its value, or not at all, would sign off.
      - A bench figure reads the dy to Y coupling of each side from the extracted netlist against the drawn target, and the dy to Y_N coupling against a few fF. A planted fault removes one capacitor.
-     - Not built yet. Pending as ``todo:design:bypass`` and ``todo:fault:bypass_removed``.
+     - The rows CELL_bypass, CELL_bypass_max and CELL_bypass_cross of signoff/polder.toml, read by the bench bypass_CELL from the netlist that ``signoff extract`` writes, and the fault bypass_removed, which erases the fingers of one comb of cmlbuf_x1 and must fail cmlbuf_x1_bypass. The comb's estimate is compared with the hand calculation of its fingers and with Magic's extraction in the test capacitor-hand.
 
 Hardened-rate benches
 ---------------------
@@ -192,3 +192,93 @@ A review of the benches of the hardened rate, the PRBS-7 data rate and the finer
      - Found by reasoning. No bench judged a clock buffer driven at library levels, although it switches every half period.
      - As H3.
      - As H3.
+
+Faster central cells
+--------------------
+
+A review of the plan to move cmlbias, cmlbuf_x1, cmllat_x1 and the twins to the point that the sizing study chose, with a metal finger capacitor across each shifter, hunted for faults before the cells were drawn. It drew combs in Magic, extracted them and a probe copy of cmlbuf_x1 with the landed sizes, and ran the kit's DRC deck and one hardened search. It did not build the new sizes, run the delay, divider, supply or mismatch benches, check routed pin access or look at cmlbias and the twins. Each case below was shown by a run unless it says that it was found by reasoning. B12 to B14 were found while the cells were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - With the landed row, cmlbuf_x1 had room for a comb of 18.1 x 12.05 um a side between the pin column, the output wires and the VDD rail, which Magic extracted at 350 fF against the 360 fF floor of the row.
+     - The new row (pairs of 6 fingers, a tail of 14 fingers of 8 um) is narrower. Each comb stands over its load, whose lower head lands on the comb's lower spine, and reaches from above the ring to below the load's upper head. The shifter and the output wire go to the outer column, and the cell grows by whole sites until both combs fit. With the 420 fF of B15 it is 42.72 um wide (1148.3 um²), the width of the former cell.
+     - The rows cmlbuf_x1_bypass and cmlbuf_x1_bypass_max (419.2 fF a side extracted for 420 fF drawn), and the test capacitor-too-tall, in which polder::fingercap refuses a box that cannot hold its target.
+   * - B2
+     - high
+     - Above the pins of cmllat_x1 the Metal3-free column over six pin tracks left 17.2 um on one side, where a comb gave 209.5 fF, so no single box held a second comb of 360 fF.
+     - The pins of cmllat_x1 move to the left edge, and both combs stand above the routing channel between the pins and the resistor bank.
+     - The rows cmllat_x1_bypass and cmllat_x1_bypass_max (550.6 and 550.8 fF extracted for 540 fF drawn, see B15).
+   * - B3
+     - high
+     - Found by reasoning. The chosen point has a nominal VGS_off of -21 mV and a worst mismatch sample of -1.9 mV on schematics, and the landed latch lost 3.4 mV to extraction before, which would leave -17.6 mV and +1.5 mV.
+     - The extracted cells were run with the mismatch models before landing. The first layout gave -19.5 mV at ss_cold, and B12 fixed its cause.
+     - dc_cmllat_x1 in ``signoff run`` (-23.7 mV at ss_cold, the clock pair), and 30 samples of the kit's mismatch models at ss_cold (``signoff sim --samples 30`` of dc_cmlbuf_x1 and dc_cmllat_x1 on the landed cells), whose worst values were -14.3 mV and -7.9 mV. The mismatch run is not part of CI.
+   * - B4
+     - medium
+     - The hardened rate of the divider at the chosen point equalled the landed point's on schematics, and the landed cells lost 69 to 54 MHz to extraction, so the target of no lower than 54 MHz had no margin. The buffer's hardened data rate has no target at all. The probe cell with combs gave 64.1 Mb/s at ss_cold.
+     - Not taken as a gate. Both hardened figures are in the datasheets, which ``make sim`` rebuilds on every landing.
+     - hardened_cmllat_x1 in ``make sim`` (56.9 MHz at ss_cold with the 540 fF of B15, 61.8 MHz with 400 fF). hardened_cmlbuf_x1 is in the cmlbuf_x1 datasheet.
+   * - B5
+     - medium
+     - Found by reasoning. The study's 604 MHz at tt, less the landed cells' 23% extraction loss, gives 465 MHz against the 450 MHz target, with little margin.
+     - None in the cells. The divider is measured and the miss is listed.
+     - speed_cmllat_x1 gave 425 MHz at tt and 342 MHz at ss_cold, both below their targets (signoff/pending).
+   * - B6
+     - medium
+     - Found by reasoning. A via2 with its Metal3 patch at the minimum area (0.72 um along Metal3) reaches 0.36 um from the pin's track, which leaves 0.12 um to Metal3 at a halo of 0.48 um against the 0.21 um Metal3 space.
+     - The halo is 0.72 um, which leaves room for a patch centred on the track.
+     - The rule template.metal3 and the tests rules-metal3-halo and rules-metal3-inside.
+   * - B7
+     - medium
+     - $SIGNOFF_NETLIST holds only the bench's own cell, and with resistance extraction the drain node is split into pieces such as dy__label4xn0, so a prefix match on dy_ also takes dy_n.
+     - One command bench for each cell, which names its cell, and net pieces matched by the whole name before the first double underscore.
+     - The tests bypass-sides and bypass-swapped, whose netlists hold pieces of both nets, and the fault bypass_removed.
+   * - B8
+     - medium
+     - A via drawn at the 0.19 um cut size got no cut in the GDS, so the extraction of the cell joined only the Metal2 comb (108 fF of 150 fF).
+     - polder::fingercap draws each via at the cut plus twice the Vn.c enclosure (0.20 um), as polder::via1 does.
+     - The bypass rows, which read the netlist that signoff extracts from the GDS.
+   * - B9
+     - low
+     - The planned 20% between the estimate and Magic's extraction was loose, since they agree within 2%.
+     - 5%.
+     - The test capacitor-hand.
+   * - B10
+     - low
+     - The plan put the comb's substrate capacitance on the drain node alone. The comb added 7.7 fF on dy and 6.0 fF on Y, and where it passes over an rppd load Magic puts about 0.9 fF from each comb net onto the floating body node.
+     - The manual states that the drain node takes the outer fingers, not all of the substrate capacitance. In cmlbuf_x1 the extracted wiring and comb put 12.5 fF from dy and 9.7 fF from Y to VSS.
+     - The extracted netlist. No test.
+   * - B11
+     - low
+     - Found by reasoning. The sinks have fingers of 5.6 um, the tail 8 um and the VBN diode of cmlbias 7 um, so narrow-width effects and edge leakage under dose do not scale k and the mirror ratio exactly.
+     - Not fixed.
+     - Open. The total-dose study is to show the effect (``todo:study:tid``).
+   * - B12
+     - high
+     - The first layout, extracted with resistance, put the tail sources of cmlbuf_x1 1.4 mV above the rail, through one via and a 0.25 um Metal1 drop on each side. That cost 1.4% of the tail current and 10 mV of swing, and the latch's clock pair stood at -19.5 mV at ss_cold against -34.1 mV in a capacitance-only extraction of the same layout.
+     - Each tail source leaves through a column of vias and a 0.5 um Metal1 drop on both sides of the tail, down to the ring's bottom edge on the rail, in both cells.
+     - dc_cmllat_x1 at ss_cold (-24.6 mV with 400 fF combs, -23.7 mV on the landed cells) and dc_cmlbuf_x1 (-34.0 mV), and the fault tail_source_cut, which now removes the via columns.
+   * - B13
+     - low
+     - The latch couples dq to Q_N by 7.0 fF through the wiring of its cross-coupled hold pair, above the planned bound of 5 fF for the coupling of a drain node to the other output.
+     - The bound is 10 fF. A comb on the wrong output would put about 400 fF there.
+     - The rows CELL_bypass_cross.
+   * - B14
+     - medium
+     - Resistance extraction made each ngspice run about five times slower (dc_cmllat_x1 at ss_cold took 56.3 s of analysis against 11.3 s with capacitance only, at the same number of time points), which takes CI toward its time limit.
+     - The rate, hardened and step benches run at ss_cold only, where the hardened rate is defined and the rule is tightest, so the datasheets no longer give the data rate and the hardened rates at tt. ngspice's KLU solver halved some runs (29.3 s for the run above, VGS_off within 0.4 uV) but is not used. It stalled on speed_cmlbuf_x1 at tt (no progress past 0.5 ns in 100 s, where the default solver took 39 s for the whole run, with or without rshunt, gmin or the m=3 loads expanded) and on speed_cmllat_x1 at ss, and the divider tests of tests/hardened.test lost their transients with it.
+     - The CI time of the landing, given in the closing note of the issue.
+   * - B15
+     - medium
+     - With the study's 400 fF in both cells, the extracted divider reached 425 MHz at tt and 342 MHz at ss_cold against targets of 450 and 350 MHz, and the fanout-of-four delay of cmlbuf_x1 was 923 ps against 900 ps. The study's grid ended at 400 fF and gave every cell the same bypass.
+     - cmllat_x1 takes 540 fF, with its resistor bank moved right to make room, and cmlbuf_x1 takes 420 fF, which its area target leaves room for. The divider's hardened clock at ss_cold fell from 61.8 to 56.9 MHz, still above the 54 MHz of the former cells. The rerun of the study with a bypass axis beyond 400 fF and a bypass for each cell is pending (``todo:study:sizing_rerun``).
+     - speed_cmllat_x1 and hardened_cmllat_x1 in ``make sim``, and the bypass rows of both cells.

@@ -22,7 +22,7 @@ MACRO cmlbuf_x1
   PIN VBN
     DIRECTION INOUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 126.000000 ;
+    ANTENNAGATEAREA 134.399994 ;
     PORT
       LAYER Metal2 ;
         RECT 0.000 1.080 42.720 1.440 ;
@@ -31,52 +31,55 @@ MACRO cmlbuf_x1
   PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.380000 ;
+    ANTENNADIFFAREA 2.128000 ;
     PORT
       LAYER Metal2 ;
-        RECT 21.020 12.355 21.220 13.615 ;
+        RECT 21.020 24.360 21.220 25.620 ;
     END
   END Y_N
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 2.380000 ;
+    ANTENNADIFFAREA 2.128000 ;
     PORT
       LAYER Metal2 ;
-        RECT 21.500 12.355 21.700 13.615 ;
+        RECT 21.500 24.360 21.700 25.620 ;
     END
   END Y
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.200000 ;
+    ANTENNAGATEAREA 3.900000 ;
     PORT
       LAYER Metal2 ;
-        RECT 21.020 8.870 21.220 10.130 ;
+        RECT 21.020 9.870 21.220 11.130 ;
     END
   END A
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.200000 ;
+    ANTENNAGATEAREA 3.900000 ;
     PORT
       LAYER Metal2 ;
-        RECT 21.500 8.870 21.700 10.130 ;
+        RECT 21.500 9.870 21.700 11.130 ;
     END
   END A_N
   OBS
       LAYER GatPoly ;
-        RECT 0.270 0.270 42.450 25.640 ;
+        RECT 0.270 0.270 42.450 25.895 ;
       LAYER Metal1 ;
         RECT 0.340 1.020 42.380 25.860 ;
       LAYER Metal2 ;
-        RECT 1.020 13.825 41.700 25.635 ;
-        RECT 1.020 12.145 20.810 13.825 ;
-        RECT 21.910 12.145 41.700 13.825 ;
-        RECT 1.020 10.340 41.700 12.145 ;
-        RECT 1.020 8.660 20.810 10.340 ;
-        RECT 21.910 8.660 41.700 10.340 ;
-        RECT 1.020 1.690 41.700 8.660 ;
+        RECT 0.305 25.830 42.415 25.890 ;
+        RECT 0.305 24.150 20.810 25.830 ;
+        RECT 21.910 24.150 42.415 25.830 ;
+        RECT 0.305 11.340 42.415 24.150 ;
+        RECT 0.305 9.660 20.810 11.340 ;
+        RECT 21.910 9.660 42.415 11.340 ;
+        RECT 0.305 1.690 42.415 9.660 ;
+      LAYER Metal3 ;
+        RECT 1.880 10.740 20.400 24.670 ;
+        RECT 22.320 10.740 40.840 24.670 ;
   END
 END cmlbuf_x1
 END LIBRARY

@@ -2,7 +2,7 @@ require "json"
 
 @deck = "polder.drc"
 @rules = %w(ring.nmos ring.pmos nplus.space storage.distance
-            template.size template.rails template.vbn template.pins template.nwell template.psd)
+            template.size template.rails template.vbn template.pins template.metal3 template.nwell template.psd)
 
 def polder_fail(message)
   puts "#{@deck} FAIL: #{message}"
@@ -363,6 +363,16 @@ def template_rules
   end
   note("template.pins", "#{pins.size} signal pins")
 
+  # a Metal3-free column over each signal pin's track, across the whole cell, for its access via
+  pins.each do |name, pin|
+    centre = (pin.bbox.left + pin.bbox.right) / 2
+    column = region_of(RBA::Box.new(centre - @metal3_halo, box.bottom, centre + @metal3_halo, box.top))
+    (@metal3.data & column).merged.each do |piece|
+      mark("template.metal3", piece, "Metal3 at #{at(piece.bbox.p1)} is within #{dbu_um(@metal3_halo)} um of pin #{name}'s track")
+    end
+  end
+  note("template.metal3", "columns of #{dbu_um(@metal3_halo)} um each side of #{pins.size} pin tracks")
+
   # wells and implants kept inside the edge
   { "template.nwell" => [@nwell, @nwell_edge, "NWell"], "template.psd" => [@psd, @psd_edge, "pSD"] }.each do |rule, (layer, edge, name)|
     inner = region_of(RBA::Box.new(box.left + edge, box.bottom + edge, box.right - edge, box.top - edge))
@@ -425,6 +435,7 @@ begin
   @pin_width = to_dbu(template_number("pin.width_um"), "pin.width_um")
   @pin_length = to_dbu(template_number("pin.length_um"), "pin.length_um")
   @pin_pitch = @site * template_count("pin.pitch_sites")
+  @metal3_halo = to_dbu(template_number("pin.metal3_halo_um"), "pin.metal3_halo_um")
   @nwell_edge = to_dbu(template_number("edge.nwell_um"), "edge.nwell_um")
   @psd_edge = to_dbu(template_number("edge.psd_um"), "edge.psd_um")
   @contact_pitch = to_dbu(template_number("ring.contact_pitch_um"), "ring.contact_pitch_um")
@@ -467,6 +478,7 @@ begin
   @metal1 = input(8, 0)
   @metal2 = input(10, 0)
   @metal2_pin = input(10, 2)
+  @metal3 = input(30, 0)
   @psd = input(14, 0)
   via1 = input(19, 0)
   @nwell = input(31, 0)

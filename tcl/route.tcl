@@ -51,6 +51,21 @@ proc polder::via1 {x y {direction vertical}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# as many via1 on x as fit between y0 and y1, at the via pitch
+proc polder::via_column {x y0 y1} {
+    variable pad
+    set pitch [expr {0.2 + [kit_rule V1.b]}]
+    set count [expr {int(floor(($y1 - $y0 - 2 * [lindex $pad 1]) / $pitch + 1e-9)) + 1}]
+    if {$count < 1} {
+        error "polder: no via1 fits between y $y0 and $y1"
+    }
+    set first [expr {($y0 + $y1) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        via1 $x [expr {$first + $i * $pitch}]
+    }
+    return $count
+}
+
 proc polder::mark {name layer x y} {
     area $x $y $x $y
     label $name c $layer
@@ -216,6 +231,23 @@ proc polder::channel {y0 pitch nets risers} {
         }
     }
     return $tracks
+}
+
+# the least x at or right of x where a riser of net stays a riser pitch from those of other nets
+proc polder::free_x {x net risers} {
+    set x [snap $x]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach riser $risers {
+            lassign $riser name rx
+            if {$name ne $net && abs($rx - $x) < 0.45 - 1e-6} {
+                set x [snap [expr {$rx + 0.45}]]
+                set moved 1
+            }
+        }
+    }
+    return $x
 }
 
 # Guard of a device group: with guard full a closed tap ring; with guard none the same Metal1

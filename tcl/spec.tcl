@@ -72,7 +72,7 @@ proc polder::spec::load {file} {
         }
     }
     foreach key {{rail width_um} {vbn center_um} {vbn width_um} {pin width_um} {pin length_um}
-                 {edge nwell_um} {edge psd_um} {ring width_um} {ring contact_pitch_um}
+                 {pin metal3_halo_um} {edge nwell_um} {edge psd_um} {ring width_um} {ring contact_pitch_um}
                  {hardening nplus_space_um} {hardening storage_distance_um}} {
         number $table $key
     }

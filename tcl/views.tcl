@@ -53,5 +53,7 @@ proc polder::views {name} {
         }
     }
     exec [python] [file join $root tools extblock.py] [file join $build gds $name.gds] >@ stdout 2>@ stderr
+    exec [python] [file join $root tools lefmetal3.py] [file join $build lef $name.lef] [file join $build gds $name.gds] \
+        [spec::get pin metal3_halo_um] >@ stdout 2>@ stderr
     return [list [file join $build gds $name.gds] [file join $build lef $name.lef]]
 }

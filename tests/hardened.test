@@ -226,12 +226,12 @@ namespace eval hardened_second_test {
         factor_two divider cmllat_x1 ss_cold
     } -result {0 0}
 
-    ::test rate-second-eye {the data rate at tt agrees with the eye of the step response} -body {
-        verdict eye cmlbuf_x1 tt
+    ::test rate-second-eye {the data rate at ss_cold agrees with the eye of the step response} -body {
+        verdict eye cmlbuf_x1 ss_cold
     } -result agrees
 
     ::test rate-second-eye-factor-two {the comparison fails a data rate twice or half as large} -body {
-        factor_two eye cmlbuf_x1 tt
+        factor_two eye cmlbuf_x1 ss_cold
     } -result {0 0}
 
     # limits

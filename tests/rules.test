@@ -166,6 +166,21 @@ namespace eval rules_test {
         list $code $last [regexp {VBN track on or over the VSS rail} $output]
     } -result {1 {polder.drc FAIL: polder_rules_vbn_rail: template.vbn (2)} 1}
 
+    ::test rules-metal3-halo {Metal3 whose edge is the halo from a pin's track passes} -body {
+        template_cell polder_rules_metal3_halo
+        set x [expr {[polder::track 5] + [polder::spec::get pin metal3_halo_um]}]
+        polder::rect metal3 $x 5.0 [expr {$x + 2.0}] 7.0
+        verdict [write polder_rules_metal3_halo] rules template guard full
+    } -result {0 {polder.drc PASS: polder_rules_metal3_halo}}
+
+    ::test rules-metal3-inside {Metal3 0.005 um inside the halo of a pin's track fails} -body {
+        template_cell polder_rules_metal3_inside
+        set x [expr {[polder::track 5] + [polder::spec::get pin metal3_halo_um] - 0.005}]
+        polder::rect metal3 $x 5.0 [expr {$x + 2.0}] 7.0
+        lassign [deck [write polder_rules_metal3_inside] rules template guard full] code last output
+        list $code $last [regexp {Metal3 at .* is within 0\.720 um of pin A_N's track} $output]
+    } -result {1 {polder.drc FAIL: polder_rules_metal3_inside: template.metal3 (1)} 1}
+
     ::test rules-missing-gds {a missing GDS fails} -body {
         verdict [file join $rules_test::scratch no_such.gds] guard full
     } -match glob -result {1 {polder.drc FAIL: input * is missing}}

@@ -221,7 +221,8 @@ cells = {name: (root / 'cells' / f'{name}.cdl').read_text() for name in ('cmlbuf
 sizes = sizing.landed_sizes(cells['cmlbuf_x1'], cells['cmllat_x1'])
 sizing.check_landed(cells, sizes, (root / 'benches' / 'sizing' / 'cells.cdl').read_text(),
                     (root / 'cells' / 'cmlbias.cdl').read_text())
-print(sizing.landed_point(sizes) == landed(), landed() in sizing.grid())
+point = sizing.Point(30.0, Fraction(1, 10), 1.0, 1.0, 2)
+print(sizing.landed_point(sizes) == point, point in sizing.grid())
         }
     } -result {True True}
 
@@ -230,11 +231,11 @@ print(sizing.landed_point(sizes) == landed(), landed() in sizing.grid())
 root = Path(sys.argv[1]).parent.parent
 cells = {name: (root / 'cells' / f'{name}.cdl').read_text() for name in ('cmlbuf_x1', 'cmllat_x1')}
 sizes = sizing.landed_sizes(cells['cmlbuf_x1'], cells['cmllat_x1'])
-text = sizing.bias_netlist((root / 'cells' / 'cmlbias.cdl').read_text(), sizes, landed()._replace(pair=30.0, reference=1.05))
+text = sizing.bias_netlist((root / 'cells' / 'cmlbias.cdl').read_text(), sizes, landed()._replace(pair=40.0, reference=1.05))
 print(*[' '.join(word for word in line.split() if word[:2] in ('w=', 'l=', 'ng')) for line in text.splitlines()
          if line.split()[:1] in (['XM1'], ['XR3'], ['XR4'])], sep=' | ')
         }
-    } -result {w=7.5u l=0.13u ng=2 | w=1u l=21.42u | w=1u l=21.42u}
+    } -result {w=10u l=0.13u ng=2 | w=1u l=22.491u | w=1u l=22.491u}
 
     ::test sizing-bypass {the bypass puts C_b from each drain node to its output and 5% of it to VSS, and nothing at 0 fF} -body {
         script {

@@ -55,4 +55,8 @@ namespace eval spec_test {
     ::test spec-missing-key {a template without the rail fails} -body {
         try [file join $spec_test::cases template_no_rail.json]
     } -match glob -result {1 {*has no rail*}}
+
+    ::test spec-missing-halo {a template without the Metal3 halo of the pins fails} -body {
+        try [file join $spec_test::cases template_no_halo.json]
+    } -result {1 {polder: template has no pin.metal3_halo_um}}
 }

@@ -135,12 +135,13 @@ speed_cmlbuf_x1,current_ua,227.32,uA
             [glob -nocomplain -directory [file join $measure::root build measured cmlbuf_x1] *]
     } -cleanup {
         lassign $saved measure::root measure::signoff
-    } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1, rate_cmlbuf_x1, hardened_cmlbuf_x1, step_cmlbuf_x1 at tt failed} {}}
+    } -result {1 {signoff sim of dc_cmlbuf_x1, speed_cmlbuf_x1 at tt failed} {}}
 
-    ::test views-measure-corners {the rate, hardened and step benches run at tt and ss_cold, every other bench at each asked corner} -body {
+    ::test views-measure-corners {the rate, hardened and step benches run at ss_cold, every other bench at each asked corner} -body {
         list [measure::bench_corners hardened_cmllat_x1 {tt ss ss_cold}] [measure::bench_corners step_cmlbuf_x1 {ss}] \
+            [measure::bench_corners rate_cmlbuf_x1 {tt ss ss_cold}] \
             [measure::bench_corners speed_cmlbuf_x1 {tt ss ss_cold}] [measure::bench_corners dc_cmllat_x1 {ss_cold tt}]
-    } -result {{tt ss_cold} {} {tt ss ss_cold} {ss_cold tt}}
+    } -result {ss_cold {} ss_cold {tt ss ss_cold} {ss_cold tt}}
 
     variable latch_log {
 track_rise          =  1.612800e-09 targ=  3.642800e-09 trig=  2.030000e-09
@@ -275,10 +276,10 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | Output swing, single-ended | 713 | 678 | 707 | mV |
 | VGS_off margin | 59 | 51 | 0 | mV |
 | Supply current | 227.3 | 191.4 | 204.3 | uA |
-| Highest data rate, at least | 206 | - | 191 | Mb/s |
-| Hardened data rate, at least | 191 | - | 158 | Mb/s |
+| Highest data rate, at least | - | - | 191 | Mb/s |
+| Hardened data rate, at least | - | - | 158 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at tt and ss_cold only.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
 
 ## Delay
 
@@ -366,9 +367,9 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | VGS_off margin | 41 | 34 | 13 | mV |
 | Supply current | 231.6 | 194.1 | 207.9 | uA |
 | Highest toggle clock, at least | 375 | 325 | 350 | MHz |
-| Hardened toggle clock, at least | 71 | - | 55 | MHz |
+| Hardened toggle clock, at least | - | - | 55 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at tt and ss_cold only.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
 
 ## Delay
 
@@ -398,12 +399,11 @@ The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1
 }]
 
     # hand calculation of the fanout-of-one delay at tt
-    # The load's input sits behind the 6.6 kOhm level shifter, so R_L times the node capacitance alone is
-    # low by about 2. The calculation takes the Elmore sum of the load resistor and the shifter instead.
+    # The 420 fF bypass is large against the output node, so an edge of dy reaches Y at once and both
+    # nodes charge through the load together. The shifter only sets the slow return of the level shift.
     proc hand_delay_ps {} {
         # rppd at tt: 260 Ohm a square, 6 nm wider than drawn, 35 Ohm um at each contact
         set r_load [expr {260.0 * 14.3 / 1.006 + 2 * 35.0 / 1.0}]
-        set r_shift [expr {260.0 * 12.5 / 0.506 + 2 * 35.0 / 0.5}]
 
         # sg13_lv_nmos at tt in fF and um: tox 2.2404 nm, overlap 20.4 nm a side, junctions
         set cox [expr {3.9 * 8.854e-3 / 2.2404e-3}]
@@ -411,21 +411,22 @@ The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1
         set junction_area 0.97636
         set junction_edge 0.025279
 
-        # input of the load's 40 um x 0.13 um pair
+        # input of the load's 30 um x 0.13 um pair
         # Its channel is inverted over about half the input swing, and its gate-drain overlap sees the
         # input and the opposite drain swing, so the overlap counts three times.
-        set c_input [expr {$cox * 40 * 0.13 / 2 + 3 * $overlap * 40}]
+        set c_input [expr {$cox * 30 * 0.13 / 2 + 3 * $overlap * 30}]
 
-        # output node Y: extracted wiring, the sink's drain and overlap, the load's input
-        set wiring_y [tcl::mathop::+ 3.93019 0.2617 0.3788 0.17148 0.13123 0.12139 0.03343 0.01157 0.00758]
-        set c_y [expr {$wiring_y + 2.38 * $junction_area + 14.68 * $junction_edge + 7 * $overlap + $c_input}]
+        # output node Y: extracted wiring and comb to other nets, the sink's drains and overlap, the load's input
+        set wiring_y [tcl::mathop::+ 10.0059 1.3168 0.9582 0.6992 0.2973 0.1079 0.0287 0.0015]
+        set c_y [expr {$wiring_y + 2.128 * $junction_area + 11.96 * $junction_edge + 11.2 * $overlap + $c_input}]
 
-        # drain node dy: extracted wiring, eight drains, the pair's gate-drain overlap with a Miller factor of 2
-        set wiring_dy [tcl::mathop::+ 6.66072 1.10371 0.60622 0.12139 0.05868 0.05085 0.02751]
-        set c_dy [expr {$wiring_dy + 8 * (0.95 * $junction_area + 5.38 * $junction_edge) + 2 * 40 * $overlap}]
+        # drain node dy: extracted wiring and comb to other nets, six drains, the pair's gate-drain
+        # overlap with a Miller factor of 2
+        set wiring_dy [tcl::mathop::+ 12.9963 5.0124 0.9894 0.6633 0.5902 0.2142 0.1305 0.0015]
+        set c_dy [expr {$wiring_dy + 6 * (0.95 * $junction_area + 5.38 * $junction_edge) + 2 * 30 * $overlap}]
 
         # Ohm times fF is 1e-3 ps
-        expr {0.69 * ($r_load * ($c_dy + $c_y) + $r_shift * $c_y) * 1e-3}
+        expr {0.69 * $r_load * ($c_dy + $c_y) * 1e-3}
     }
 
     proc agrees {hand measured} {
@@ -447,5 +448,5 @@ The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1
         set measured [measured_fo1]
         set hand [hand_delay_ps]
         list [format %.0f $hand] [agrees $hand [expr {2 * $measured}]] [agrees $hand [expr {$measured / 2}]]
-    } -result {736 0 0}
+    } -result {321 0 0}
 }

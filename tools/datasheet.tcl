@@ -153,7 +153,7 @@ namespace eval datasheet {
                 "Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states\
                  the highest clock that passed." \
                 "The hardened toggle clock is a nominal figure, because the kit's mismatch models are not\
-                 applied to it, and it is measured at tt and ss_cold only."]]
+                 applied to it, and it is measured at ss_cold only."]]
         } else {
             lappend lines [join [list \
                 "The swing is the smaller of the two outputs' swings between the static input states." \
@@ -173,7 +173,7 @@ namespace eval datasheet {
                  the highest rate that passed." \
                 "The hardened data rate is a nominal figure, because the kit's mismatch models are not\
                  applied to it." \
-                "Both rates are measured at tt and ss_cold only."]]
+                "Both rates are measured at ss_cold only."]]
         }
         lappend lines ""
 

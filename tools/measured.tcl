@@ -5,14 +5,14 @@ namespace eval measured {
     variable corner_order {tt ss ss_cold ff sf fs}
 
     # benches that run only at some corners, to keep the sweep within the time of a CI run
-    # The hardened rates are stated at tt and ss_cold, where the rule is tightest, and the data rate
-    # beside them.
+    # The rate searches run at ss_cold alone, where the rule is tightest, because on the
+    # resistance-extracted cells each takes several CPU minutes a corner.
     variable bench_corners {
-        rate_cmlbuf_x1 {tt ss_cold}
-        hardened_cmlbuf_x1 {tt ss_cold}
-        hardened_cmllat_x1 {tt ss_cold}
-        step_cmlbuf_x1 {tt ss_cold}
-        step_cmllat_x1 {tt ss_cold}
+        rate_cmlbuf_x1 {ss_cold}
+        hardened_cmlbuf_x1 {ss_cold}
+        hardened_cmllat_x1 {ss_cold}
+        step_cmlbuf_x1 {ss_cold}
+        step_cmllat_x1 {ss_cold}
     }
 
     # A plain decimal number, so that nan, inf, hexadecimal and trailing text are all refused.

@@ -11,9 +11,9 @@ module cmlbuf_x1 (A, A_N, Y, Y_N, VBN, VDD, VSS);
 
   // differential delays with a fanout of four, the greater of ss and ss_cold
   specify
-    (A => Y) = (2.351, 2.351);
-    (A => Y_N) = (2.351, 2.351);
-    (A_N => Y) = (2.351, 2.351);
-    (A_N => Y_N) = (2.351, 2.351);
+    (A => Y) = (1.038, 1.040);
+    (A => Y_N) = (1.040, 1.038);
+    (A_N => Y) = (1.038, 1.040);
+    (A_N => Y_N) = (1.040, 1.038);
   endspecify
 endmodule

@@ -15,11 +15,11 @@ module cmllat_x1 (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
 
   // differential delays with a fanout of four, the greater of ss and ss_cold
   specify
-    (D => Q) = (2.998, 2.963);
-    (D => Q_N) = (2.963, 2.998);
-    (D_N => Q) = (2.998, 2.963);
-    (D_N => Q_N) = (2.963, 2.998);
-    (posedge CK => (Q : D)) = (3.335, 3.323);
-    (posedge CK => (Q_N : D)) = (3.323, 3.335);
+    (D => Q) = (1.389, 1.382);
+    (D => Q_N) = (1.382, 1.389);
+    (D_N => Q) = (1.389, 1.382);
+    (D_N => Q_N) = (1.382, 1.389);
+    (posedge CK => (Q : D)) = (1.534, 1.539);
+    (posedge CK => (Q_N : D)) = (1.539, 1.534);
   endspecify
 endmodule

@@ -39,11 +39,6 @@ REFERENCE_SCALES = (1.0, 1.05)
 CLOCK_RATIOS = (2, 3, 4)
 BYPASSES = (0, 200, 400)
 
-# finger widths of the cells, in um
-PAIR_FINGER = 5.0
-CLOCK_FINGER = 8.0
-TAIL_FINGER = 7.0
-
 # capacitor from each drain node to VSS, as a part of the bypass
 BYPASS_TO_VSS = 0.05
 
@@ -203,6 +198,10 @@ def landed_sizes(buffer_text, latch_text):
             'shift_w': float(buffer['XR3']['w']), 'shift_l': float(buffer['XR3']['l']),
             'sink_w': float(buffer['XM4']['w']), 'clock_w': float(latch['XM1']['w']),
         }
+        # every grid point keeps the landed cells' finger widths
+        for name, line in (('pair', buffer['XM1']), ('tail', buffer['XM3']), ('sink', buffer['XM4']),
+                           ('clock', latch['XM1'])):
+            sizes[name + '_finger'] = float(line['w']) / int(line['ng'])
     except KeyError as missing:
         raise SizingError(f'the landed cells lack {missing}') from None
     return sizes
@@ -246,13 +245,13 @@ def cell_values(sizes, point, bypass):
     clock_w = point.clock * point.pair
     return {
         'pair_w': number(point.pair), 'pair_l': number(sizes['pair_l']),
-        'pair_ng': fingers(point.pair, PAIR_FINGER),
+        'pair_ng': fingers(point.pair, sizes['pair_finger']),
         'tail_w': number(sizes['tail_w']), 'tail_l': number(sizes['tail_l']),
-        'tail_ng': fingers(sizes['tail_w'], TAIL_FINGER),
+        'tail_ng': fingers(sizes['tail_w'], sizes['tail_finger']),
         'load_w': number(sizes['load_w']), 'load_l': number(sizes['load_l']),
         'shift_w': number(sizes['shift_w']), 'shift_l': number(shifter_length(sizes, point)),
-        'sink_w': number(sink_w), 'sink_ng': fingers(sink_w, TAIL_FINGER),
-        'clock_w': number(clock_w), 'clock_ng': fingers(clock_w, CLOCK_FINGER),
+        'sink_w': number(sink_w), 'sink_ng': fingers(sink_w, sizes['sink_finger']),
+        'clock_w': number(clock_w), 'clock_ng': fingers(clock_w, sizes['clock_finger']),
         'bypass_buf': bypass_lines((('dy', 'Y'), ('dy_n', 'Y_N')), bypass),
         'bypass_lat': bypass_lines((('dq', 'Q'), ('dq_n', 'Q_N')), bypass),
     }
@@ -265,7 +264,7 @@ def bias_netlist(bias_text, sizes, point):
     def replica(match):
         counts['replica'] += 1
         width = float(match.group(2)) * point.pair / sizes['pair_w']
-        return f"{match.group(1)}{number(width)}u{match.group(3)}{fingers(width, PAIR_FINGER)}"
+        return f"{match.group(1)}{number(width)}u{match.group(3)}{fingers(width, sizes['pair_finger'])}"
 
     def reference(match):
         counts['reference'] += 1

@@ -1,0 +1,8 @@
+.subckt cmlbuf_x1 A A_N Y Y_N VBN VDD VSS
+X0 dy A_N tail VSS sg13_lv_nmos w=5u l=0.13u
+Rw0 Y Y__label1xt0 12.5
+C0 dy__label2xt1 Y 100f
+C1 Y__label1xt0 dy 0.2p
+C3 dy Y_N 2f
+C5 dy VSS 12f
+.ends cmlbuf_x1

@@ -9,13 +9,13 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 
 | Figure | tt | ss | ss_cold | Unit |
 | --- | --- | --- | --- | --- |
-| Output swing, single-ended | 713 | 678 | 707 | mV |
-| VGS_off margin | 59 | 51 | 47 | mV |
-| Supply current | 222.1 | 186.7 | 193.8 | uA |
-| Highest data rate, at least | 142 | - | 127 | Mb/s |
-| Hardened data rate, at least | 101 | - | 81 | Mb/s |
+| Output swing, single-ended | 715 | 677 | 710 | mV |
+| VGS_off margin | 48 | 40 | 34 | mV |
+| Supply current | 241.2 | 202.8 | 215.8 | uA |
+| Highest data rate, at least | - | - | 170 | Mb/s |
+| Hardened data rate, at least | - | - | 98 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at tt and ss_cold only.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
 
 ## Delay
 
@@ -23,26 +23,26 @@ Delays are given in ps from the crossing of the input pair to the crossing of th
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 1 | 644 | 717 | 690 |
-| A to Y | fall | 1 | 644 | 717 | 690 |
-| A to Y | rise | 4 | 2167 | 2351 | 2349 |
-| A to Y | fall | 4 | 2165 | 2347 | 2351 |
-| A to Y_N | rise | 1 | 644 | 717 | 690 |
-| A to Y_N | fall | 1 | 644 | 717 | 690 |
-| A to Y_N | rise | 4 | 2165 | 2347 | 2351 |
-| A to Y_N | fall | 4 | 2167 | 2351 | 2349 |
-| A_N to Y | rise | 1 | 644 | 717 | 690 |
-| A_N to Y | fall | 1 | 644 | 717 | 690 |
-| A_N to Y | rise | 4 | 2167 | 2351 | 2349 |
-| A_N to Y | fall | 4 | 2165 | 2347 | 2351 |
-| A_N to Y_N | rise | 1 | 644 | 717 | 690 |
-| A_N to Y_N | fall | 1 | 644 | 717 | 690 |
-| A_N to Y_N | rise | 4 | 2165 | 2347 | 2351 |
-| A_N to Y_N | fall | 4 | 2167 | 2351 | 2349 |
+| A to Y | rise | 1 | 275 | 313 | 310 |
+| A to Y | fall | 1 | 275 | 312 | 310 |
+| A to Y | rise | 4 | 906 | 995 | 1038 |
+| A to Y | fall | 4 | 906 | 994 | 1040 |
+| A to Y_N | rise | 1 | 275 | 312 | 310 |
+| A to Y_N | fall | 1 | 275 | 313 | 310 |
+| A to Y_N | rise | 4 | 906 | 994 | 1040 |
+| A to Y_N | fall | 4 | 906 | 995 | 1038 |
+| A_N to Y | rise | 1 | 275 | 313 | 310 |
+| A_N to Y | fall | 1 | 275 | 312 | 310 |
+| A_N to Y | rise | 4 | 906 | 995 | 1038 |
+| A_N to Y | fall | 4 | 906 | 994 | 1040 |
+| A_N to Y_N | rise | 1 | 275 | 312 | 310 |
+| A_N to Y_N | fall | 1 | 275 | 313 | 310 |
+| A_N to Y_N | rise | 4 | 906 | 994 | 1040 |
+| A_N to Y_N | fall | 4 | 906 | 995 | 1038 |
 
 ## Measurement
 
 The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1.08 V, -40 C). tools/measure.tcl made the table with signoff 1.6c, through these runs:
 
     signoff sim signoff/polder.toml dc_cmlbuf_x1 speed_cmlbuf_x1 --corner tt,ss,ss_cold
-    signoff sim signoff/polder.toml rate_cmlbuf_x1 hardened_cmlbuf_x1 step_cmlbuf_x1 --corner tt,ss_cold
+    signoff sim signoff/polder.toml rate_cmlbuf_x1 hardened_cmlbuf_x1 step_cmlbuf_x1 --corner ss_cold

@@ -10,13 +10,22 @@ Each logic cell is a resistor-loaded NMOS differential stage. An NMOS tail sourc
 
 | Device | Nets | Size |
 |---|---|---|
-| Input pair | gates A and A_N, drains dy_n and dy, common source tail | sg13_lv_nmos, 40 um / 0.13 um in 8 fingers, each side |
-| Tail | drain tail, gate VBN | sg13_lv_nmos, 112 um / 1 um in 16 fingers |
+| Input pair | gates A and A_N, drains dy_n and dy, common source tail | sg13_lv_nmos, 30 um / 0.13 um in 6 fingers, each side |
+| Tail | drain tail, gate VBN | sg13_lv_nmos, 112 um / 1 um in 14 fingers |
 | Loads | VDD to dy and to dy_n | rppd, 1 um x 14.3 um |
-| Level shifters | dy to Y, dy_n to Y_N | rppd, 0.5 um x 12.5 um |
-| Sinks | drains Y and Y_N, gate VBN | sg13_lv_nmos, 7 um / 1 um |
+| Level shifters | dy to Y, dy_n to Y_N | rppd, 0.5 um x 7.81 um |
+| Sinks | drains Y and Y_N, gate VBN | sg13_lv_nmos, 11.2 um / 1 um in 2 fingers |
+| Shifter bypass | dy to Y, dy_n to Y_N | metal finger capacitor on Metal1 to Metal3, 420 fF drawn (540 fF in cmllat_x1) |
 
-The sink has the tail's length and a sixteenth of its width, so the ratio k of sink to tail current is 1/16.
+The sink has the tail's length and a tenth of its width, so the ratio k of sink to tail current is 1/10. The bypass is not a device, so the schematic does not hold it, and the extracted netlist on which the benches run does. The sizes are the point that the sizing study chose (doc/sizing.md), with the shifter at 7.81 um because the study's 7.8125 um is off the 5 nm grid, and with larger bypass capacitors than the study's 400 fF (section Shifter bypass).
+
+### Shifter bypass
+
+About two thirds of an unbypassed stage delay is the shifter resistance times the fanout capacitance. A capacitor from each drain node to its output passes an edge at once, and the level shift d then returns with the time constant of the shifter and the capacitor. The capacitor carries no direct current, so the static levels and the inverted-source rule do not depend on it. Its cost is the slower return of d after each edge, so the levels take longer to settle to within the rule's margin, and the bypass lowers the hardened rate while it raises the toggle rate (section Hardened rate).
+
+The capacitor is an interdigitated comb drawn by polder::fingercap above the devices. On each of Metal1, Metal2 and Metal3 vertical fingers of the layer's minimum width and space hang alternately from a spine along the bottom on the drain node and one along the top on the output, and via stacks join the spines of the three layers. The drain node takes the outer fingers. The procedure sets the finger length for the target from the sidewall coupling of the kit's extraction rules (C = a / (s + b) for each facing pair of fingers), and it refuses a box that cannot hold the target. In cmlbuf_x1 each comb stands over its load resistor, whose lower head lands on the lower spine, with its shifter and output wire in the outer column and its output pin in the middle column. The cell grows by whole sites until both combs fit. In cmllat_x1 the two combs stand above the routing channel, between the pins at the left edge and the resistor bank, which moves right to make room for them.
+
+The study applied one bypass to every cell on schematic netlists, and its grid ended at 400 fF. With 400 fF in both cells the extracted divider reached 425 MHz at tt and 342 MHz at ss_cold, below the library's targets of 450 and 350 MHz (section Performance). cmllat_x1 therefore takes 540 fF, which gave 454 and 371 MHz and lowered the divider's hardened clock at ss_cold from 61.8 to 56.9 MHz. cmlbuf_x1 takes 420 fF, as much as its area target of the former cell's 1148 um² leaves room for. These runs were `signoff sim` of speed_cmllat_x1 and hardened_cmllat_x1 at tt and ss_cold on copies of the cells, and the trade between the toggle clock and the hardened clock is the one that the section Hardened rate describes.
 
 ### Inverted-source rule
 
@@ -83,13 +92,15 @@ spec/template.json holds all numbers of the template, and the generator and the 
 | Size | `height_tracks` | A cell is `height_tracks` tracks high and a whole number of sites wide, with its lower left corner at (0, 0). |
 | Rails | `rail` | VSS and VDD are Metal1 rails along the bottom and top edges, across the whole width. |
 | VBN | `vbn` | VBN is a Metal2 track across the whole width at a fixed height, clear of the VSS rail, so that abutted cells share it. tapguard has none. |
-| Signal pins | `pin` | Signal pins are Metal2, on vertical tracks `pin.pitch_sites` sites apart, with each differential pair on two adjacent tracks. |
+| Signal pins | `pin` | Signal pins are Metal2, on vertical tracks `pin.pitch_sites` sites apart, with each differential pair on two adjacent tracks. No Metal3 comes within `pin.metal3_halo_um` of a signal pin's track, over the whole cell height, so that a router can land a via2 and its Metal3 patch on the pin. |
 | Edges | `edge` | NWell and pSD stay the given distances inside the cell edge. |
 | Rings | `ring` | Tap ring width, contact pitch along a ring, and the latch-up distance between the taps of an unguarded cell. |
 | Hardening | `hardening` | The n+ spacing between nets and the distance between a latch's storage nodes. |
 | Cells | `cells` | Each cell's guard mode, and where needed its VBN mode and storage node labels. |
 
 With `-guard full` a cell is drawn with a closed ptap ring on VSS around its NMOS group, and cmlbias also with a closed ntap ring on VDD around its PMOS group. With `-guard none` the same Metal1 frame is drawn, so the wiring is unchanged, over ptap1 taps along the lower edge of the frame, no further apart than the latch-up distance. All gates are straight, so no enclosed-layout transistor is drawn.
+
+Metal1 and Metal2 carry the wiring inside a cell, and Metal1 to Metal3 the bypass combs. Metal4 and above are left to the router.
 
 Each layout labels in its top cell the inner nets that the deck and the benches reach, among them the tail nodes (tail, t_sample, t_hold, ota_tail), the drains dy and dy_n of cmlbuf_x1, and the storage nodes dq and dq_n of cmllat_x1.
 
@@ -107,6 +118,7 @@ rules/polder.drc is a KLayout deck that holds the library's own rules. `make rul
 | template.rails | Metal1 covers both rail bands across the whole width, each with its label. |
 | template.vbn | The Metal2 pin labelled VBN spans the template band across the whole width and touches neither rail. It is skipped for a cell whose VBN mode is none. |
 | template.pins | Each Metal2 pin is labelled. Signal pins have the template width and at least its length, lie on the pin tracks, and each `_N` pin lies on the track beside its partner. |
+| template.metal3 | No Metal3 lies within the template's halo of a signal pin's track, from the bottom to the top of the cell. |
 | template.nwell, template.psd | NWell and pSD stay the template's edge distances inside the cell boundary. |
 
 The deck forms nets from diffusion, contacts, Metal1, Via1 and Metal2 for nplus.space and storage.distance, and names them by the labels of the top cell. The Act.a width is read from the kit's rule values, not from the template.
@@ -122,8 +134,9 @@ The generator runs in Magic started with the kit's magicrc, which loads the devi
 | `polder::cell FAMILY ?-drive N? ?-guard full\|none?` | Draws the cell FAMILY_xN (with `_ng` added for `-guard none`) in a fresh Magic cell, fixes its bounding box to the template size and returns its name. cmlbias and tapguard take no drive. |
 | `polder::views NAME` | Saves the cell in build/mag, extracts it to build/ext/NAME.spice, then writes build/gds/NAME.gds and build/lef/NAME.lef from a fresh Magic session and adds EXTBlock over the rppd bodies in the GDS. |
 | `polder::listed` | Returns the cells that signoff/polder.toml lists. |
+| `polder::fingercap X0 Y0 X1 Y1 FF ?-spine H? ?-clear {X0 X1 ...}? ?-layers {...}?` | Draws a comb of FF fF from (X0, Y0), at most X1 by Y1, and returns its box, both spines and its estimate. -spine makes the spines taller than a via needs, and -clear names x ranges where a device head lands on a spine and no spine via is drawn. |
 
-polder::cell refuses any cell that signoff/polder.toml does not list, with an error that names the listed cells, because signoff would not check it. It also refuses a guard mode other than the one the template records for the cell, and a width off the site grid. polder::views extracts before any GDS is written, because GDS output in the same session drops rppd from the extracted netlist. Magic writes rppd without EXTBlock (111/0), so tools/extblock.py adds it. The LEF comes from Magic's `lef write -hide`.
+polder::cell refuses any cell that signoff/polder.toml does not list, with an error that names the listed cells, because signoff would not check it. It also refuses a guard mode other than the one the template records for the cell, and a width off the site grid. polder::views extracts before any GDS is written, because GDS output in the same session drops rppd from the extracted netlist. Magic writes rppd without EXTBlock (111/0), so tools/extblock.py adds it. The LEF comes from Magic's `lef write -hide`, which merges all Metal3 of a cell into one obstruction over the pins. tools/lefmetal3.py therefore writes the Metal3 obstruction again as one rectangle for each stretch of the cell between the Metal3-free pin columns, and it fails if Metal3 lies in a column.
 
 | Target | Does |
 |---|---|
@@ -143,7 +156,7 @@ polder::cell refuses any cell that signoff/polder.toml does not list, with an er
 
 ### signoff
 
-signoff/polder.toml configures `signoff run` for the library (kind cells, kit ihp-sg13g2). Each cell is a block (row = false), with its GDS from build/gds, its hand-written schematic from cells/ and its committed LEF, and each logic cell also has its Verilog model. Each logic cell declares its ports, the CML levels of its pins, its legal inputs (A ^ A_N, and both D ^ D_N and CK ^ CK_N for the latch), and a cmlbias as the fixture that drives VBN.
+signoff/polder.toml configures `signoff run` for the library (kind cells, kit ihp-sg13g2). Each cell is a block (row = false), with its GDS from build/gds, its hand-written schematic from cells/ and its committed LEF, and each logic cell also has its Verilog model. The cells are extracted with wire resistance as well as capacitance (parasitics = "rc"), so the benches see the resistance of the tail and source paths and of the combs. Each logic cell declares its ports, the CML levels of its pins, its legal inputs (A ^ A_N, and both D ^ D_N and CK ^ CK_N for the latch), and a cmlbias as the fixture that drives VBN.
 
 | Check | Judges |
 |---|---|
@@ -183,6 +196,14 @@ The slow corners take the worst-case (wcs) resistor and capacitor models.
 | cmlbuf_x1_delay | speed_cmlbuf_x1.delay_ps | at most 300 ps (stretch) | tt |
 | cmldff_x1_toggle | speed_cmldff_x1.toggle_ghz | at least 1.0 GHz (stretch) | tt |
 
+signoff/polder.toml adds rows of the library's own for the shifter bypass of each logic cell that has one (cmlbuf_x1, cmlbuf_x1_ng, cmllat_x1 and cmllat_x1_ng). They are read from the extracted netlist, which no corner changes.
+
+| Row | Figure | Bound |
+|---|---|---|
+| CELL_bypass | bypass_CELL.bypass_min_ff | at least 90% of the drawn value (378 fF for cmlbuf_x1, 486 fF for cmllat_x1) |
+| CELL_bypass_max | bypass_CELL.bypass_max_ff | at most 110% of the drawn value (462 fF and 594 fF) |
+| CELL_bypass_cross | bypass_CELL.cross_ff | at most 10 fF |
+
 CELL stands for each logic cell of the full library (cmlbuf_x1, cmlbuf_x2, cmllat_x1, cmland2_x1, cmlxor2_x1, cmlmux2_x1, cmlmux2_x2 and cmldff_x1). cml2cmos_x1 has a VGS_off row and a dose error row. A stretch row is printed and gates nothing.
 
 ### Benches
@@ -201,6 +222,9 @@ Each bench is an ngspice deck that signoff runs on the extracted netlists. It ta
 | hardened_cmllat_x1 | cmllat_x1 | hardened_ghz | none |
 | step_cmlbuf_x1 | cmlbuf_x1 | estimate_gbps, eye_estimate_gbps | none |
 | step_cmllat_x1 | cmllat_x1 | estimate_ghz | none |
+| bypass_CELL | CELL | bypass_min_ff, bypass_max_ff, cross_ff | CELL_bypass, CELL_bypass_max, CELL_bypass_cross |
+
+bypass_CELL is a command bench (benches/bypass.py) on the cell's extracted netlist. It sums every capacitor between a piece of a drain node and a piece of an output, where a piece is the net itself or one of its NET__* pieces from resistance extraction. bypass_min_ff and bypass_max_ff are the least and the greatest coupling of a drain node to its own output, and cross_ff the greatest coupling of a drain node to the other output, which is a few fF of wiring where a comb on the wrong output would put its whole value. signoff's LVS does not compare the combs, and the static levels do not depend on them, so these rows are what holds a comb to its drawn value.
 
 The bias bench prints tail_ua twice, once for a cmlbias with one cmlbuf_x1 load and once for a cmlbias with sixteen. The current is read in a copy of the tail device whose drain is held at the tail voltage of a real load, because a device inside an extracted cell cannot be probed. startup_errors counts the supply ramps (1 us and 1 ms) after which VBN has not settled within 10% of its operating-point value.
 
@@ -217,7 +241,7 @@ Every rate is found by bisection on its logarithm, and the figure is the highest
 | hardened_ghz | 12.5 MHz to 400 MHz | 7 | 2.8% |
 | hardened_gbps | 25 Mb/s to 1.6 Gb/s | 7 | 3.3% |
 
-`make sim` runs the rate, hardened and step benches at tt and ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. The sweep is one `signoff sim` for each set of corners.
+`make sim` runs the rate, hardened and step benches at ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. On the resistance-extracted cells each rate search takes several CPU minutes a corner, and tt is left out to keep CI within its time. The sweep is one `signoff sim` for each set of corners.
 
 ### Hardened rate
 
@@ -227,7 +251,7 @@ hardened_cmllat_x1 runs the divider of speed_cmllat_x1 with a cmlbuf_x1 after th
 
 hardened_cmlbuf_x1 sends a PRBS-7 pattern through a cmlbuf_x1 driver into a chain of four cmlbuf_x1 and a load cmlbuf_x1, and every one of these outputs has a fanout of four. It judges the pairs of the four stages and of the load. Each pair is judged by its least VGS_off in the second half of every bit of 127 bits, after 10 bits to settle, up to the time at which its gates cross when the next bit differs. That time is the latency of the pair's gate node, taken on a lead edge from a settled state. The least value lies just before the gates turn wherever a pattern moves the crossing within half a bit.
 
-The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. The tests in tests/hardened.test compare each pair of figures at one corner.
+The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. The tests in tests/hardened.test compare each pair of figures at ss_cold.
 
 ### Faults
 
@@ -235,14 +259,15 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 
 | Fault | Change | Caught by |
 |---|---|---|
-| tail_source_cut | The vias that join the cmlbuf_x1 tail source to its drops onto the VSS ring are removed. | signoff lvs on cmlbuf_x1 |
+| tail_source_cut | The via columns that join the cmlbuf_x1 tail source to its drops onto the VSS ring are removed. | signoff lvs on cmlbuf_x1 |
 | tail_halved | The cmlbuf_x1 tail is halved in the layout source and the schematic alike, so LVS still matches. | signoff spec, row cmlbuf_x1_vgs_off |
 | ring_segment_removed | The tap diffusion and contacts of one side of the cmllat_x1 ptap ring are erased. | `make rules`, ring.nmos on cmllat_x1 |
 | vbn_on_vss | The generator draws the VBN track into the VSS rail while its vias stay in place. | `make rules`, template.vbn on cmlbuf_x1 |
+| bypass_removed | The fingers of the bypass comb on the Y side of cmlbuf_x1 are erased and both spines kept, so DRC and LVS still pass. | signoff spec, row cmlbuf_x1_bypass |
 
 ### Unit tests
 
-The tcltest files under tests/ cover the template reader, the device wrappers, the router, polder::cell and polder::views, the EXTBlock step, the hardening deck, the bench decks, the measured table and its writers, and the sizing study's evaluation. Their own inputs are in tests/cases.
+The tcltest files under tests/ cover the template reader, the device wrappers, the router, the comb capacitor, polder::cell and polder::views, the EXTBlock and LEF steps, the hardening deck, the bench decks, the coupling bench, the measured table and its writers, and the sizing study's evaluation. Their own inputs are in tests/cases. tests/capacitor.test compares a comb of 150 fF with the hand calculation of its fingers and with Magic's extraction of it.
 
 ## Performance
 
@@ -250,7 +275,21 @@ The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highes
 
 The figures of cmllat_x1 (swing, VGS_off margin, supply current, the highest clock of a divide-by-two, and the D to Q and CK to Q delays) are in the cmllat_x1 datasheet, made by the same `make sim`, and its Verilog model takes its specify delays from that table.
 
-The sizing bench (benches/sizing/sizing.py) searches pair width, sink ratio, shift, bias ratio, clock pair width and a bypass capacitor jointly on schematic netlists with the real cmlbias, whose replica follows the pair's current density. It refuses every point that breaks the rule, the swing or the logic at tt, ss or ss_cold or the window at ss, then every point with a mismatch sample above 0 V among 30 seeded samples at ss_cold, and it gives the delays, the divider limit and the hardened rate of the rest. doc/sizing.md holds its full study, which names the command and the benches it ran. That study chose a 30 um pair with a sink of 1/10, the reference at 1.05 times its length and a bypass of 400 fF; the cells have not moved to that point yet (signoff/pending, todo:design:bypass).
+The central cells are drawn for the targets below, on the netlist that `signoff extract` writes. The figures are from `make sim` on the landed cells (speed_cmlbuf_x1, speed_cmllat_x1, hardened_cmllat_x1 and the dc benches) and from the LEF. The mismatch figure is from 30 samples of the kit's mismatch models at ss_cold (`signoff sim --samples 30` of dc_cmlbuf_x1 and dc_cmllat_x1), which CI does not run.
+
+| Figure | Target | Measured |
+|---|---|---|
+| cmlbuf_x1 delay, fanout of one, tt | at most 300 ps | 275 ps |
+| cmlbuf_x1 delay, fanout of four, tt | at most 900 ps | 906 ps, missed (signoff/pending) |
+| Divide-by-two of two cmllat_x1, tt | at least 450 MHz | 448 MHz, missed (signoff/pending) |
+| The same at ss_cold | at least 350 MHz | 366 MHz |
+| Hardened clock of that divider, ss_cold | at least 54 MHz, the figure of the former cells | 56.9 MHz |
+| Worst static VGS_off over tt, ss and ss_cold | at most -20 mV | -23.7 mV (cmllat_x1 clock pair, ss_cold) |
+| Worst static VGS_off of 30 mismatch samples, ss_cold | at most 0 V | -7.9 mV (cmllat_x1 clock pair), -14.3 mV for cmlbuf_x1 |
+| cmlbuf_x1 area | at most 1148 um² | 1148.3 um² |
+| cmlbuf_x1 supply current, tt | at most 260 uA | 241 uA |
+
+The sizing bench (benches/sizing/sizing.py) searches pair width, sink ratio, shift, bias ratio, clock pair width and a bypass capacitor jointly on schematic netlists with the real cmlbias, whose replica follows the pair's current density. It refuses every point that breaks the rule, the swing or the logic at tt, ss or ss_cold or the window at ss, then every point with a mismatch sample above 0 V among 30 seeded samples at ss_cold, and it gives the delays, the divider limit and the hardened rate of the rest. doc/sizing.md holds its full study, which names the command and the benches it ran. That study chose a 30 um pair with a sink of 1/10, the reference at 1.05 times its length and a bypass of 400 fF, and the cells stand at that point with the larger bypass given in section Shifter bypass. The study scaled its grid from the 40 um cells that stood before, so its landed row is not the present cells, and its run from the present cells is pending (todo:study:sizing_rerun).
 
 The areas below are the sizes in the committed LEF files, which polder::views wrote (`make cells`) and signoff's rebuilt check holds equal to a fresh build. All cells have the template height, 26.88 um in the LEF files.
 
@@ -258,7 +297,7 @@ The areas below are the sizes in the committed LEF files, which polder::views wr
 |---|---|---|
 | cmlbias | 90.24 | 2425.65 |
 | cmlbuf_x1, cmlbuf_x1_ng | 42.72 | 1148.31 |
-| cmllat_x1, cmllat_x1_ng | 75.36 | 2025.68 |
+| cmllat_x1, cmllat_x1_ng | 84.48 | 2270.82 |
 | tapguard | 3.84 | 103.22 |
 
 ## Not built yet
