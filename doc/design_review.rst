@@ -111,7 +111,7 @@ A review of the change of the operating point and of the shifter bypass raised f
      - high
      - A 20 um pair had a sink margin of -19 mV at ss (the sink in triode) against the window's 50 mV, and no pair of 20 to 28 um met the window at ss. A longer reference restored the window, but it left a 24 um pair at -8 mV at ss_cold, and 30 mismatch samples at ss_cold put the worst VGS_off above 0 V in 12 of them (up to +24 mV).
      - The pair stays at 30 to 40 um, and the bypass carries the speed. The sizing bench takes every margin of the window at ss as a hard filter and runs the kit's mismatch models at ss_cold, where every sample must keep VGS_off at or below 0 V.
-     - The sizing bench (benches/sizing) with its margin filter and mismatch run, and the tests sizing-filter-sink, sizing-filter-tail and sizing-mismatch-above, which refuse a candidate just outside the window and one with a sample just above 0 V. Its full study (doc/sizing.md, the run named in its first line, 96.2 minutes) refused 90 of 180 static points by the window at ss and 9 by the mismatch run, and the chosen point (30 um, 400 fF) kept the worst of its 30 samples at -1.9 mV. The dc_CELL rows at the chosen point wait for the faster cells (``todo:design:bypass``).
+     - The sizing bench (benches/sizing) with its margin filter and mismatch run, and the tests sizing-filter-sink, sizing-filter-tail and sizing-mismatch-above, which refuse a candidate just outside the window and one with a sample just above 0 V. Its full study (doc/sizing.md, the run named in its first line, 96.2 minutes) refused 90 of 180 static points by the window at ss and 9 by the mismatch run, and the chosen point (30 um, 400 fF) kept the worst of its 30 samples at -1.9 mV. The cells now stand at that point, and dc_cmlbuf_x1 and dc_cmllat_x1 in ``signoff run`` hold it on the extracted cells (worst -23.7 mV at ss_cold).
    * - V2
      - high
      - A running divide-by-two never reached the rule at its quoted rates. Its clock pair sat at +157 mV at the end of each half period at 528 MHz at ss_cold and at +101 mV at 300 MHz, and reached -9 mV only at 100 MHz, with or without the bypass. No bench looked, so a datasheet would have printed a toggle rate far above the rate at which the hardening holds.
