@@ -151,7 +151,7 @@ A review of the benches of the hardened rate, the PRBS-7 data rate and the finer
      - high
      - The hardened rate is a nominal figure. At the 58.5 MHz that the first version of the divider bench printed, 23 of 30 samples of the kit's mismatch models (mos_ss_mismatch and res_wcs_mismatch) put the worst judged VGS_off above 0 V (worst +17.9 mV, mean +2.75 mV, spread 5.8 mV, nominal -0.4 mV).
      - Not fixed. A search over 30 samples at each step costs about 30 times the present run. The datasheets call both hardened figures nominal.
-     - Open, as ``miss:bench:hardened_mismatch``. After the fixes of H3 and H4 the divider holds nominally up to 53.9 MHz at ss_cold, and 30 samples at that clock (``signoff sim --samples 30`` of the bench held at one clock) put a judged pair above 0 V in 22 of them (worst +18.5 mV, mean +3.9 mV).
+     - Open, as ``miss:bench:hardened_mismatch``. After the fixes of H3 and H4 the divider of the 40 um cells held nominally up to 53.9 MHz at ss_cold, and 30 samples at that clock (``signoff sim --samples 30`` of the bench held at one clock) put a judged pair above 0 V in 22 of them (worst +18.5 mV, mean +3.9 mV). The present cells hold nominally up to 56.9 MHz, and 30 samples at that clock put a judged pair above 0 V in 21 of them (worst +24.1 mV, mean +4.4 mV).
    * - H3
      - high
      - The divider's clock drivers were steered by an ideal 0.8 V clock with 30 ps edges. Their own pairs sat at +30 to +36 mV at every instant, so they could not be judged, and the latches saw sharper clocks than any CML output gives. With a cmlbuf_x1 ahead of both drivers the search gave 51.1 MHz instead of 58.5 MHz.
