@@ -43,7 +43,7 @@ proc polder::family::cmlbuf {drive guard} {
     set start [expr {$ring_x0 + 0.15 + 0.6 + 0.8}]
     set widths {}
     foreach kind {sink pair tail} {
-        dict set widths $kind [expr {0.3 + [dict get $size $kind nf] * ([dict get $size $kind l] + 0.38)}]
+        dict set widths $kind [polder::mos_width sg13_lv_nmos [dict get $size $kind l] [dict get $size $kind nf]]
     }
     set centre [expr {$start + [dict get $widths sink] + [dict get $widths pair] + 2 * $gap + [dict get $widths tail] / 2.0}]
     set shift_sites [expr {max(0, int(ceil(($need - floor($centre / $site) * $site) / $site - 1e-9)))}]
@@ -86,17 +86,8 @@ proc polder::family::cmlbuf {drive guard} {
     polder::rect metal2 $sx0 $sy0 $sx1 [expr {min($sy1, $ty1)}]
     polder::mark tail metal2 [expr {([lindex [dict get $tail drain] 0] + [lindex [dict get $tail drain] 2]) / 2.0}] [expr {($sy0 + min($sy1, $ty1)) / 2.0}]
 
-    # tail source to the ring's bottom edge, in the gaps beside the tail; the whole tail current
-    # leaves through these drops, so each has a column of vias and a wide Metal1, which keep the
-    # tail's sources within a fraction of a millivolt of the rail
-    lassign [dict get $tail source] tx0 ty0 tx1 ty1
-    set drop_top [expr {$ty1 - 0.35}]
-    foreach {side gx} [list left [expr {[lindex [dict get $tail box] 0] - $gap / 2.0}] right [expr {[lindex [dict get $tail box] 2] + $gap / 2.0}]] {
-        set strap_x [expr {$side eq "left" ? $tx0 : $tx1}]
-        polder::rect metal2 [expr {min($gx - 0.2, $strap_x)}] $ty0 [expr {max($gx + 0.2, $strap_x)}] $drop_top
-        polder::via_column $gx $ty0 $drop_top
-        polder::rect metal1 [expr {$gx - 0.25}] $ring_y0 [expr {$gx + 0.25}] $drop_top
-    }
+    # tail source down the gaps beside the tail to the ring's bottom edge
+    polder::tail_drops $tail $gap $ring_y0
 
     # sink sources: the first column's Metal1 straight up to the ring's top edge
     foreach device [list $sink_n $sink_p] {

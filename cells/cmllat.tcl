@@ -105,19 +105,11 @@ proc polder::family::cmllat {drive guard} {
     }
 
     # vss: sources of the tail and the sinks up to the ring's top edge, and the tail's also down
-    # the gaps beside it to the ring's bottom edge, with a column of vias and a wide Metal1 each,
-    # because the whole tail current leaves there
+    # the gaps beside it to the ring's bottom edge
     foreach name {sink_n tail sink_p} {
         polder::source_drop [dict get $d $name] $ring_y1
     }
-    lassign [dict get $d tail source] tx0 ty0 tx1 ty1
-    set drop_top [expr {$ty1 - 0.35}]
-    foreach {side gx} [list left [expr {[lindex [dict get $d tail box] 0] - $gap / 2.0}] right [expr {[lindex [dict get $d tail box] 2] + $gap / 2.0}]] {
-        set strap_x [expr {$side eq "left" ? $tx0 : $tx1}]
-        polder::rect metal2 [expr {min($gx - 0.2, $strap_x)}] $ty0 [expr {max($gx + 0.2, $strap_x)}] $drop_top
-        polder::via_column $gx $ty0 $drop_top
-        polder::rect metal1 [expr {$gx - 0.25}] $ring_y0 [expr {$gx + 0.25}] $drop_top
-    }
+    polder::tail_drops [dict get $d tail] $gap $ring_y0
 
     # loads to VDD; their upper Metal2 pads need the minimum area
     foreach name {load_n load_p} {

@@ -53,6 +53,12 @@ proc polder::check_size {kind w l} {
     }
 }
 
+# width of the box that polder::mos draws for a device, which a cell needs before it places one
+proc polder::mos_width {kind l nf} {
+    set margin_x [expr {$kind eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    expr {0.3 + $nf * ($l + 0.38) + 2 * $margin_x}
+}
+
 proc polder::mos {kind w l nf x y flip} {
     variable via_share
     check_size $kind $w $l
@@ -89,7 +95,7 @@ proc polder::mos {kind w l nf x y flip} {
 
     # bounding box, lower left at x y
     set pitch [expr {$l + 0.38}]
-    set width [expr {0.3 + $nf * $pitch + 2 * $margin_x}]
+    set width [mos_width $kind $l $nf]
     set height [expr {$w + $margin_y + 0.37}]
     area $x $y $x $y
     set orient [expr {$flip ? "v" : "0"}]

@@ -71,6 +71,19 @@ proc polder::side_riser {device strap side gap net} {
     return [list $net $x $y]
 }
 
+# The whole tail current leaves through these drops, so each has a column of vias and a wide
+# Metal1, which keep the tail's sources within a fraction of a millivolt of the rail.
+proc polder::tail_drops {tail gap y} {
+    lassign [dict get $tail source] tx0 ty0 tx1 ty1
+    lassign [dict get $tail box] bx0 - bx1 -
+    set top [expr {$ty1 - 0.35}]
+    foreach strap_x [list $tx0 $tx1] x [list [expr {$bx0 - $gap / 2.0}] [expr {$bx1 + $gap / 2.0}]] {
+        rect metal2 [expr {min($x - 0.2, $strap_x)}] $ty0 [expr {max($x + 0.2, $strap_x)}] $top
+        via_column $x $ty0 $top
+        rect metal1 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $top
+    }
+}
+
 # Metal1 from the first source column of a device, away from its gate bar, to y
 proc polder::source_drop {device y {column 0}} {
     set x [lindex [dict get $device columns] $column]

@@ -45,4 +45,43 @@ cross_ff = 3.000}}
     ::test bypass-other-cell {a netlist without the named cell fails} -body {
         run bypass_sides.spice cmllat_x1 dq:Q dq_n:Q_N
     } -result {1 {bypass: the netlist has no complete subcircuit cmllat_x1}}
+
+    # bounds of a coupling row, {min max}, from the spec rows of signoff/polder.toml
+    proc bounds {row} {
+        set fd [open [file join $::root signoff polder.toml]]
+        set text [read $fd]
+        close $fd
+        set found {}
+        foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
+            if {![regexp -line "^name = \"$row\"\$" $block]} {
+                continue
+            }
+            foreach key {min max} {
+                if {[regexp -line "^$key = (\\S+)\$" $block -> value]} {
+                    lappend found $key $value
+                }
+            }
+        }
+        return $found
+    }
+
+    # The rows are written by hand, so they are held to the comb that each cell draws.
+    ::test bypass-rows-drawn {each coupling row lies 10% either side of the bypass that the cell draws} -body {
+        set wrong {}
+        foreach {family cell} {cmlbuf cmlbuf_x1 cmlbuf cmlbuf_x1_ng cmllat cmllat_x1 cmllat cmllat_x1_ng} {
+            set drawn [dict get [polder::family::${family}_sizes 1] bypass ff]
+            set expected [list min [expr {0.9 * $drawn}] max [expr {1.1 * $drawn}]]
+            set rows [concat [bounds ${cell}_bypass] [bounds ${cell}_bypass_max]]
+            if {[llength $rows] != 4} {
+                lappend wrong "$cell: rows $rows"
+                continue
+            }
+            foreach key {min max} {
+                if {abs([dict get $rows $key] - [dict get $expected $key]) > 1e-6} {
+                    lappend wrong "$cell: $key [dict get $rows $key], drawn $drawn fF"
+                }
+            }
+        }
+        set wrong
+    } -result {}
 }
