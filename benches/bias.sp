@@ -35,12 +35,16 @@ x16_16 a a_n y16_16 y16_n_16 vbn16 vdd 0 cmlbuf_x1
 
 * tail copies
 * A device of an extracted cell cannot be probed, so a copy of the cmlbuf_x1 tail carries the current with its drain held at the tail voltage of a load.
-XMT1 mt1 vbn1 0 0 sg13_lv_nmos w=112u l=1u ng=16 m=1
+XMT1 mt1 vbn1 0 0 sg13_lv_nmos w=112u l=1u ng=14 m=1
 VMT1 ht1 mt1 0
 EMT1 ht1 0 x1_1.tail 0 1
-XMT16 mt16 vbn16 0 0 sg13_lv_nmos w=112u l=1u ng=16 m=1
+XMT16 mt16 vbn16 0 0 sg13_lv_nmos w=112u l=1u ng=14 m=1
 VMT16 ht16 mt16 0
 EMT16 ht16 0 x16_1.tail 0 1
+
+* Gmin stepping fails on this deck at every corner, and ngspice reaches source stepping only after
+* some 2000 iterations, so source stepping is taken at once.
+.option gminsteps=0
 
 .control
 let supply = 0

@@ -25,9 +25,9 @@ xfan5 n5 n5_n f5 f5_n vbn vdd 0 cmlbuf_x1 m=3
 .control
 * Vectors that the search carries from one transient to the next are made here, in the constant plot,
 * because a vector made after a tran belongs to that tran's plot and is lost with it.
-let low = 25e6
-let high = 1.6e9
-let steps = 7
+let low = 35e6
+let high = 280e6
+let steps = 6
 let settle = 10
 let window = 127
 let bits = settle + window + 1
@@ -85,6 +85,7 @@ let low_level = high_level - 0.8
 
 * highest bit rate at which every judged pair is off with its source above its gate at the end of
 * each bit, by bisection on the logarithm of the rate
+* Six halvings of the band from 35 to 280 Mb/s leave a step of 3.3%.
 * The data holds the complement of the first bit up to the lead edge, so that every node crosses
 * once from a settled state. That crossing gives each node its latency.
 while step < steps

@@ -30,9 +30,9 @@ xtap out out_n tap tap_n vbn vdd 0 cmlbuf_x1
 .control
 * Vectors that the search carries from one transient to the next are made here, in the constant plot,
 * because a vector made after a tran belongs to that tran's plot and is lost with it.
-let low = 12.5e6
-let high = 400e6
-let steps = 7
+let low = 20e6
+let high = 160e6
+let steps = 6
 let settle = 4
 let window = 4
 let points_per_period = 100
@@ -51,6 +51,7 @@ let worst_pairs = vector(9)
 
 * highest clock at which every judged pair is off with its source above its gate at the end of
 * each half period, by bisection on the logarithm of the clock frequency
+* Six halvings of the band from 20 to 160 MHz leave a step of 3.3%.
 while step < steps
   let frequency = sqrt(low * high)
   let clock_period = 1 / frequency

@@ -22,9 +22,9 @@ xl4_2 y4 y4_n z4_2 z4_n_2 vbn vdd 0 cmlbuf_x1 m=3
 
 .control
 * Vectors made before the first analysis live in the constant plot, so they outlast each tran.
-let low = 25e6
-let high = 1.6e9
-let steps = 8
+let low = 60e6
+let high = 480e6
+let steps = 7
 let settle = 4
 let window = 127
 let bits = settle + window + 1
@@ -67,7 +67,7 @@ let high_level = v(vdd)
 let low_level = high_level - 0.8
 
 * highest data rate of a PRBS-7 pattern, by bisection on the logarithm of the rate
-* Eight halvings of the band from 25 Mb/s to 1.6 Gb/s leave a step of 1.6%. The data holds the
+* Seven halvings of the band from 60 to 480 Mb/s leave a step of 1.6%. The data holds the
 * complement of the first bit up to the lead edge, so that the output crosses once from a settled
 * state, and that crossing gives its latency. A rate passes when, at the centre of each bit of the
 * output eye (the latency plus half a bit after each boundary), the lowest high level of each output

@@ -60,9 +60,9 @@ xload4 q q_n z4 z4_n vbn_dut vdd 0 cmlbuf_x1
 .control
 * Vectors that the search carries from one transient to the next are made here, in the constant plot,
 * because a vector made after a tran belongs to that tran's plot and is lost with it.
-let low = 50e6
-let high = 1.6e9
-let steps = 8
+let low = 100e6
+let high = 800e6
+let steps = 7
 let settle = 5
 let window = 6
 let sequence = 62e-9
@@ -75,7 +75,7 @@ let cycles = settle + window
 let stop = 0
 
 * highest toggle frequency, by bisection on its logarithm
-* Eight halvings of the band from 50 MHz to 1.6 GHz leave a step of 1.4%. The divider is clocked for
+* Seven halvings of the band from 100 to 800 MHz leave a step of 1.6%. The divider is clocked for
 * eleven periods, five to settle and six to be judged. The first transient also carries the delay
 * sequence of the latch under test, and the later ones leave that latch out.
 while step < steps

@@ -33,9 +33,13 @@ xl4_2 y4 y4_n z4_2 z4_n_2 vbn vdd 0 cmlbuf_x1 m=3
 * Vectors made before the first analysis live in the constant plot, so they outlast linearize.
 let lead = 10e-9
 let point = 20e-12
+let largest = 100e-12
 let latency = vector(5)
 let settle = vector(5)
-tran $&point 70n 0 $&point
+* The solver takes steps of up to 100 ps, and linearize puts its points on the 20 ps grid. On the
+* extracted cells at ss_cold, steps of 20 ps took three to four times as long and moved no figure
+* by more than 0.3%.
+tran $&point 70n 0 $&largest
 
 * hardened rate of the chain from one edge
 * The search judges the least VGS_off of each pair in the second half of every bit, up to the time

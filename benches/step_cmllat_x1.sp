@@ -24,10 +24,14 @@ xtap out out_n tap tap_n vbn vdd 0 cmlbuf_x1
 .control
 * Vectors made before the first analysis live in the constant plot, so they outlast linearize.
 let point = 20e-12
+let largest = 100e-12
 let guard = 10e-12
 let period = 40e-9
 let onsets = vector(8)
-tran $&point 120n 0 $&point
+* The solver takes steps of up to 100 ps, and linearize puts its points on the 20 ps grid. On the
+* extracted cells at ss_cold, steps of 20 ps took three to four times as long and moved no figure
+* by more than 0.3%.
+tran $&point 120n 0 $&largest
 
 * hardened clock of the divider from the settling after each clock edge
 * The search reads each pair a guard before the onset of its stage's clock on every edge. On a slow

@@ -151,7 +151,7 @@ A review of the benches of the hardened rate, the PRBS-7 data rate and the finer
      - high
      - The hardened rate is a nominal figure. At the 58.5 MHz that the first version of the divider bench printed, 23 of 30 samples of the kit's mismatch models (mos_ss_mismatch and res_wcs_mismatch) put the worst judged VGS_off above 0 V (worst +17.9 mV, mean +2.75 mV, spread 5.8 mV, nominal -0.4 mV).
      - Not fixed. A search over 30 samples at each step costs about 30 times the present run. The datasheets call both hardened figures nominal.
-     - Open, as ``miss:bench:hardened_mismatch``. After the fixes of H3 and H4 the divider of the 40 um cells held nominally up to 53.9 MHz at ss_cold, and 30 samples at that clock (``signoff sim --samples 30`` of the bench held at one clock) put a judged pair above 0 V in 22 of them (worst +18.5 mV, mean +3.9 mV). The present cells hold nominally up to 56.9 MHz, and 30 samples at that clock put a judged pair above 0 V in 21 of them (worst +24.1 mV, mean +4.4 mV).
+     - Open, as ``miss:bench:hardened_mismatch``. After the fixes of H3 and H4 the divider of the 40 um cells held nominally up to 53.9 MHz at ss_cold, and 30 samples at that clock (``signoff sim --samples 30`` of the bench held at one clock) put a judged pair above 0 V in 22 of them (worst +18.5 mV, mean +3.9 mV). The present cells held nominally up to 56.9 MHz in the former band (56.6 MHz in the band of T3), and 30 samples at 56.9 MHz put a judged pair above 0 V in 21 of them (worst +24.1 mV, mean +4.4 mV).
    * - H3
      - high
      - The divider's clock drivers were steered by an ideal 0.8 V clock with 30 ps edges. Their own pairs sat at +30 to +36 mV at every instant, so they could not be judged, and the latches saw sharper clocks than any CML output gives. With a cmlbuf_x1 ahead of both drivers the search gave 51.1 MHz instead of 58.5 MHz.
@@ -226,7 +226,7 @@ A review of the plan to move cmlbias, cmlbuf_x1, cmllat_x1 and the twins to the 
      - medium
      - The hardened rate of the divider at the chosen point equalled the landed point's on schematics, and the landed cells lost 69 to 54 MHz to extraction, so the target of no lower than 54 MHz had no margin. The buffer's hardened data rate has no target at all. The probe cell with combs gave 64.1 Mb/s at ss_cold.
      - Not taken as a gate. Both hardened figures are in the datasheets, which ``make sim`` rebuilds on every landing.
-     - hardened_cmllat_x1 in ``make sim`` (56.9 MHz at ss_cold with the 540 fF of B15, 61.8 MHz with 400 fF). hardened_cmlbuf_x1 is in the cmlbuf_x1 datasheet.
+     - hardened_cmllat_x1 in ``make sim`` (56.9 MHz at ss_cold with the 540 fF of B15, 61.8 MHz with 400 fF, and 56.6 MHz in the band of T3). hardened_cmlbuf_x1 is in the cmlbuf_x1 datasheet.
    * - B5
      - medium
      - Found by reasoning. The study's 604 MHz at tt, less the landed cells' 23% extraction loss, gives 465 MHz against the 450 MHz target, with little margin.
@@ -282,3 +282,48 @@ A review of the plan to move cmlbias, cmlbuf_x1, cmllat_x1 and the twins to the 
      - With the study's 400 fF in both cells, the extracted divider reached 425 MHz at tt and 342 MHz at ss_cold against targets of 450 and 350 MHz, and the fanout-of-four delay of cmlbuf_x1 was 923 ps against 900 ps. The study's grid ended at 400 fF and gave every cell the same bypass.
      - cmllat_x1 takes 540 fF, with its resistor bank moved right to make room, and cmlbuf_x1 takes 420 fF, which its area target leaves room for. The divider's hardened clock at ss_cold fell from 61.8 to 56.9 MHz, still above the 54 MHz of the former cells. The rerun of the study with a bypass axis beyond 400 fF and a bypass for each cell is pending (``todo:study:sizing_rerun``).
      - speed_cmllat_x1 and hardened_cmllat_x1 in ``make sim``, and the bypass rows of both cells.
+
+Shorter bench runs
+------------------
+
+CI took 43.2 and 47.6 minutes on 2 cores after the faster central cells landed, and most of that time went to `make sim` on the resistance-extracted cells. The plan cut the bands and step counts of the four searches, raised the largest time step of the two step benches from 20 to 100 ps, and changed the bias bench. A review hunted for faults in the plan before it was built. It ran single search steps and short decks on the netlists of the CI run of ee8ed22, and it did not run a whole search with the new bands, the mismatch models or the planted faults. T1 to T6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - medium
+     - The copies of the cmlbuf_x1 tail in the bias bench were 112 um in 16 fingers, left over from the former tail, while the drawn tail has 14 fingers of 8 um. On the extracted netlists the copy with 14 fingers carried the current of the fourteen extracted fingers to six digits, and the copy with 16 read the tail current 4.9%, 4.2% and 6.5% low at tt, ss and ss_cold (197.0 against 206.7 uA at tt).
+     - The copies have 14 fingers. The bias rows (150 to 250 uA) hold with the new figures.
+     - The test bench-bias-tail-copy, which holds both copies to the tail line of cells/cmlbuf_x1.cdl and fails on the former copies, and the bias rows in ``signoff run``.
+   * - T2
+     - low
+     - The plan started both supply ramps of the bias bench with ``uic``, on the reading that each transient began at the operating point with VDD at its full value. The log of every run shows VDD at 0 V and every cmlbias node near 0 V in the first point of each transient, so the ramps already start from the unpowered state.
+     - ``uic`` is not used. Gmin stepping fails on the operating point of this deck at every corner, so the bench takes source stepping at once (``.option gminsteps=0``), which gives the same operating point in about 10 s instead of 80 s.
+     - The test bench-startup-from-zero, whose stand-in cmlbias keeps VBN at 0 V unless it was already powered, and which counts an error on both ramps.
+   * - T3
+     - medium
+     - The planned band of 150 MHz to 1.2 GHz for the divider moved the first step from 282.8 to 424.3 MHz. That step also carries the delay sequence of the latch under test, at a fortieth of the clock period, so at ss_cold it took 20 s longer (1307 against 992 time points) and moved delay_ps and clk_q_ps by 1.4 ps.
+     - The band is 100 to 800 MHz in 7 steps, whose first step is again 282.8 MHz, with a last step of 1.6%.
+     - The toggle tests of tests/bench.test, and speed_cmllat_x1 in ``make sim``.
+   * - T4
+     - low
+     - The datasheet tool, the cmllat_x1 datasheet, the manual, two bench comments and the tests repeated the former bands and last steps. The stand-in latch reads a phase about 10 ps short, so the next-step case at 380 MHz would lie within 5 ps of a step.
+     - The datasheet tool takes each last step from the low, high and steps lines of the bench. The next-step case is at 343 MHz, 11 ps of half a period above its step.
+     - The tests datasheet-last-step and datasheet-last-step-refused, and the toggle and hardened tests.
+   * - T5
+     - low
+     - A reordering of the benches in each ``signoff sim`` had no effect on the first one, because signoff starts the benches that have rows first.
+     - Not taken.
+     - None needed.
+   * - T6
+     - low
+     - Found by reasoning. A search that fails every step prints no figure, and ``make sim`` then stops with "printed no figure", which reads like a broken deck. The narrower bands make this more likely after a sizing change.
+     - Not fixed. ``make sim`` fails, so the case is never taken for a pass.
+     - Open.

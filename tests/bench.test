@@ -3,7 +3,7 @@ namespace eval bench_test {
     variable scratch [file join $::root build tests bench]
     variable defaults {
         output_drop 0.1 gain_y 1.0 gain_y_n 1.0 vgs_on_a 0.7 vgs_on_a_n 0.7
-        vbn_ratio 0.5 startup_scale 1 startup_from 0 startup_until 0
+        vbn_ratio 0.5 startup_scale 1 startup_from 0 startup_until 0 startup_stuck 0
         latch_drop 0.3 swing_q 0.8 swing_q_n 0.8 swing_fast 0.3 toggle_limit 1e12 track_keep 1
         hold_keep 1 follows_clock 0 vgs_on_ck 0.7 vgs_on_ck_n 0.7 vgs_on_d 0.7 vgs_on_d_n 0.7 vgs_on_q 0.7
         vgs_on_q_n 0.7
@@ -172,6 +172,35 @@ namespace eval bench_test {
         figure $run startup_errors
     } -result 1.0
 
+    # Each ramp starts from the unpowered state (ngspice solves the first point at VDD = 0 V), so a
+    # bias that keeps its level only from a powered state fails both ramps.
+    ::test bench-startup-from-zero {a cmlbias that comes up only from a powered state counts two errors} -body {
+        set run [run startup_from_zero bias {bench_cells_cmlbuf.sp bench_cells_cmlbias.sp} {startup_stuck 1}]
+        list [figure $run tail_ua] [figure $run startup_errors]
+    } -result {{600.0 600.0} 2.0}
+
+    # The tail copies stand in for the drawn tail, so they must have its size.
+    ::test bench-bias-tail-copy {each tail copy of the bias bench has the width, length and fingers of the cmlbuf_x1 tail} -body {
+        set fd [open [file join $::root cells cmlbuf_x1.cdl]]
+        set schematic [read $fd]
+        close $fd
+        set fd [open [file join $::root benches bias.sp]]
+        set bench [read $fd]
+        close $fd
+        if {![regexp -line {^XM\S* tail VBN VSS VSS sg13_lv_nmos (.*)$} $schematic -> drawn]} {
+            error "cells/cmlbuf_x1.cdl has no tail device"
+        }
+        set size [lrange [regexp -all -inline {(?:w|l|ng)=\S+} $drawn] 0 2]
+        set copies [regexp -all -line -inline {^XMT\S* \S+ \S+ 0 0 sg13_lv_nmos (.*)$} $bench]
+        set wrong {}
+        foreach {line parameters} $copies {
+            if {[lrange [regexp -all -inline {(?:w|l|ng)=\S+} $parameters] 0 2] ne $size} {
+                lappend wrong $line
+            }
+        }
+        list [expr {[llength $copies] / 2}] $size $wrong
+    } -result {2 {w=112u l=1u ng=14} {}}
+
     # latch off-side VGS
     # Every drive swings 800 mV, so with the default VGS_on of 700 mV every pair's VGS_off is -100 mV,
     # and each case raises one pair. CK is high in states 1 and 4, D in states 1, 2 and 6, and Q in
@@ -240,39 +269,39 @@ namespace eval bench_test {
     } -result 800.0
 
     # toggle search
-    # The search halves the logarithm of the band from 50 MHz to 1.6 GHz eight times. The stand-in
+    # The search halves the logarithm of the band from 100 to 800 MHz seven times. The stand-in
     # swings 800 mV up to toggle_limit and 300 mV above it. It reads a phase some 10 ps short, so each
     # toggle_limit lies above the step it must pass by more than 10 ps of half a period.
-    ::test bench-toggle-step {toggle_ghz is 0.361 for a latch that toggles up to 366 MHz, after eight steps} -body {
+    ::test bench-toggle-step {toggle_ghz is 0.344 for a latch that toggles up to 349 MHz, after seven steps} -body {
         variable latch
-        set run [run toggle_step speed_cmllat_x1 $latch {toggle_limit 366e6}]
+        set run [run toggle_step speed_cmllat_x1 $latch {toggle_limit 349e6}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {0.361 {283 673 436 351 391 371 361 366} {}}
+    } -result {0.344 {283 476 367 322 344 355 349} {}}
 
-    ::test bench-toggle-next-step {toggle_ghz is 0.376 for a latch that toggles up to 380 MHz} -body {
+    ::test bench-toggle-next-step {toggle_ghz is 0.338 for a latch that toggles up to 343 MHz, its last step} -body {
         variable latch
-        set run [run toggle_next_step speed_cmllat_x1 $latch {toggle_limit 380e6}]
+        set run [run toggle_next_step speed_cmllat_x1 $latch {toggle_limit 343e6}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {0.376 {283 673 436 351 391 371 381 376} {}}
+    } -result {0.338 {283 476 367 322 344 333 338} {}}
 
-    ::test bench-toggle-every-step {a latch that always toggles gives 1.578 and the note that every step divided} -body {
+    ::test bench-toggle-every-step {a latch that always toggles gives 0.787 and the note that every step divided} -body {
         variable latch
         set run [run toggle_every_step speed_cmllat_x1 $latch {}]
         list [figure $run toggle_ghz %.3f] [searched $run] [every_step $run]
-    } -result {1.578 {283 673 1037 1288 1436 1516 1557 1578} 1578}
+    } -result {0.787 {283 476 617 703 750 774 787} 787}
 
     ::test bench-toggle-none {a latch that toggles only up to 45 MHz fails every step and prints no toggle_ghz} -body {
         variable latch
         set run [run toggle_none speed_cmllat_x1 $latch {toggle_limit 45e6}]
         list [figure $run toggle_ghz] [searched $run] [every_step $run]
-    } -result {{} {283 119 77 62 56 53 51 51} {}}
+    } -result {{} {283 168 130 114 107 103 102} {}}
 
     # Q follows CK, so the divider's output toggles at the clock rate.
     ::test bench-toggle-follows-clock {a latch that follows its clock fails every step and prints no toggle_ghz} -body {
         variable latch
         set run [run toggle_follows_clock speed_cmllat_x1 $latch {follows_clock 1}]
         list [figure $run toggle_ghz] [searched $run] [every_step $run]
-    } -result {{} {283 119 77 62 56 53 51 51} {}}
+    } -result {{} {283 168 130 114 107 103 102} {}}
 
     # missing cell
     ::test bench-missing-dc {dc_cmlbuf_x1 without a cmlbuf_x1 is refused by ngspice and prints no figure} -body {

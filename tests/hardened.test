@@ -49,7 +49,7 @@ namespace eval hardened_test {
         variable latch
         set run [bench_test::run hardened_divider_every_step hardened_cmllat_x1 $latch {}]
         list [searched $run MHz] [rate $run hardened_ghz] [held_everywhere $run MHz]
-    } -result [list {*}[bisection 12.5 400 7 1e9] 1]
+    } -result [list {*}[bisection 20 160 6 1e9] 1]
 
     # Above toggle_limit the stand-in latch swings 300 mV, which puts its hold pair and the buffer after
     # it at +400 mV.
@@ -57,19 +57,19 @@ namespace eval hardened_test {
         variable latch
         set run [bench_test::run hardened_divider_limit hardened_cmllat_x1 $latch {toggle_limit 148e6}]
         list [searched $run MHz] [rate $run hardened_ghz] [held_everywhere $run MHz]
-    } -result [list {*}[bisection 12.5 400 7 148] 0]
+    } -result [list {*}[bisection 20 160 6 148] 0]
 
     ::test hardened-divider-clock-past {a clock pair at +1 mV fails every step and prints no figure} -body {
         variable latch
         set run [bench_test::run hardened_divider_clock_past hardened_cmllat_x1 $latch {vgs_on_ck 0.801}]
         list [searched $run MHz] [rate $run hardened_ghz]
-    } -result [list [lindex [bisection 12.5 400 7 0] 0] {}]
+    } -result [list [lindex [bisection 20 160 6 0] 0] {}]
 
     ::test hardened-divider-clock-within {a clock pair at -1 mV holds at every step} -body {
         variable latch
         set run [bench_test::run hardened_divider_clock_within hardened_cmllat_x1 $latch {vgs_on_ck 0.799}]
         list [rate $run hardened_ghz] [held_everywhere $run MHz]
-    } -result [list [lindex [bisection 12.5 400 7 1e9] 1] 1]
+    } -result [list [lindex [bisection 20 160 6 1e9] 1] 1]
 
     # The hold pair is at +1 mV only while its Q is high, or only while Q_N is high.
     ::test hardened-divider-hold-q {a hold pair at +1 mV with Q high fails every step} -body {
@@ -116,13 +116,13 @@ namespace eval hardened_test {
         variable buffer
         set run [bench_test::run hardened_chain_every_step hardened_cmlbuf_x1 $buffer {}]
         list [searched $run Mb/s] [rate $run hardened_gbps] [held_everywhere $run Mb/s]
-    } -result [list {*}[bisection 25 1600 7 1e9] 1]
+    } -result [list {*}[bisection 35 280 6 1e9] 1]
 
     ::test hardened-chain-a-past {pairs at +1 mV with A high fail every step and print no figure} -body {
         variable buffer
         set run [bench_test::run hardened_chain_a_past hardened_cmlbuf_x1 $buffer {vgs_on_a 0.801}]
         list [searched $run Mb/s] [rate $run hardened_gbps]
-    } -result [list [lindex [bisection 25 1600 7 0] 0] {}]
+    } -result [list [lindex [bisection 35 280 6 0] 0] {}]
 
     ::test hardened-chain-a-n-past {pairs at +1 mV with A_N high fail every step} -body {
         variable buffer
@@ -133,7 +133,7 @@ namespace eval hardened_test {
         variable buffer
         set run [bench_test::run hardened_chain_within hardened_cmlbuf_x1 $buffer {vgs_on_a 0.799 vgs_on_a_n 0.799}]
         list [rate $run hardened_gbps] [held_everywhere $run Mb/s]
-    } -result [list [lindex [bisection 25 1600 7 1e9] 1] 1]
+    } -result [list [lindex [bisection 35 280 6 1e9] 1] 1]
 
     ::test hardened-chain-missing {hardened_cmlbuf_x1 without a cmlbuf_x1 is refused by ngspice and prints no figure} -body {
         set run [bench_test::run hardened_chain_missing hardened_cmlbuf_x1 {bench_cells_cmlbias.sp} {}]
@@ -151,19 +151,19 @@ namespace eval hardened_test {
         variable buffer
         set run [bench_test::run rate_eye_every_step rate_cmlbuf_x1 $buffer {}]
         list [searched $run Mb/s] [rate $run rate_gbps] [open_everywhere $run]
-    } -result [list {*}[bisection 25 1600 8 1e9] 1]
+    } -result [list {*}[bisection 60 480 7 1e9] 1]
 
     ::test rate-eye-past {an eye of 449 mV fails every step and prints no rate} -body {
         variable buffer
         set run [bench_test::run rate_eye_past rate_cmlbuf_x1 $buffer {gain_y 0.8250 gain_y_n 0.8250}]
         list [searched $run Mb/s] [rate $run rate_gbps]
-    } -result [list [lindex [bisection 25 1600 8 0] 0] {}]
+    } -result [list [lindex [bisection 60 480 7 0] 0] {}]
 
     ::test rate-eye-within {an eye of 451 mV is open at every step} -body {
         variable buffer
         set run [bench_test::run rate_eye_within rate_cmlbuf_x1 $buffer {gain_y 0.8260 gain_y_n 0.8260}]
         list [rate $run rate_gbps] [open_everywhere $run]
-    } -result [list [lindex [bisection 25 1600 8 1e9] 1] 1]
+    } -result [list [lindex [bisection 60 480 7 1e9] 1] 1]
 }
 
 namespace eval hardened_second_test {

@@ -369,7 +369,7 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | Highest toggle clock, at least | 375 | 325 | 350 | MHz |
 | Hardened toggle clock, at least | - | - | 55 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.6% and 3.3%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
 
 ## Delay
 
@@ -449,4 +449,37 @@ The corners are tt (tt, 1.20 V, 25 C), ss (ss, 1.08 V, 125 C) and ss_cold (ss, 1
         set hand [hand_delay_ps]
         list [format %.0f $hand] [agrees $hand [expr {2 * $measured}]] [agrees $hand [expr {$measured / 2}]]
     } -result {321 0 0}
+
+    # last step of a search, from the band and step count of its bench
+    ::test datasheet-last-step {the last step of each search follows its band and step count} -body {
+        variable cases
+        set steps [list [datasheet::last_step [file join $cases search_band.sp]]]
+        foreach bench {rate_cmlbuf_x1 hardened_cmlbuf_x1 speed_cmllat_x1 hardened_cmllat_x1} {
+            lappend steps [datasheet::last_step [file join $::root benches $bench.sp]]
+        }
+        set steps
+    } -result {1.6% 1.6% 3.3% 1.6% 3.3%}
+
+    ::test datasheet-last-step-one-step {a band of a factor of 4 in one step leaves a last step of 100%} -body {
+        set path [file join $::root build tests views_tools one_step.sp]
+        file mkdir [file dirname $path]
+        set fd [open $path w]
+        puts $fd "one step\nlet low = 1e6\nlet high = 4e6\nlet steps = 1"
+        close $fd
+        datasheet::last_step $path
+    } -result {100.0%}
+
+    ::test datasheet-last-step-refused {a bench without a step count, with two lower ends, a garbled end or swapped ends is refused} -body {
+        variable cases
+        set messages {}
+        foreach case {search_no_steps search_two_lows search_garbled search_reversed no_such_search} {
+            catch {datasheet::last_step [file join $cases $case.sp]} message
+            lappend messages [regsub {^.*/} $message {}]
+        }
+        join $messages \n
+    } -result {search_no_steps.sp: 0 lines set steps, not one
+search_two_lows.sp: 2 lines set low, not one
+search_garbled.sp: high is '480MHz', which is not a number
+search_reversed.sp: 480e6 to 60e6 in 7 steps is not a bisection band
+no_such_search.sp": no such file or directory}
 }

@@ -49,6 +49,29 @@ namespace eval datasheet {
         format "%s (%s, %.2f V, %s C)" $corner [dict get $entry process] [dict get $entry vdd] [dict get $entry temp]
     }
 
+    # last step of a bench's bisection on the logarithm, in percent of the figure, from its one
+    # low, high and steps line each
+    proc last_step {path} {
+        set fd [open $path]
+        set text [read $fd]
+        close $fd
+        foreach name {low high steps} {
+            set found [regexp -all -line -inline "^let $name = (.*)\$" $text]
+            if {[llength $found] != 2} {
+                error "$path: [expr {[llength $found] / 2}] lines set $name, not one"
+            }
+            set value [string trim [lindex $found 1]]
+            if {![measured::is_number $value]} {
+                error "$path: $name is '$value', which is not a number"
+            }
+            set $name $value
+        }
+        if {$low <= 0 || $high <= $low || ![string is integer -strict $steps] || $steps < 1} {
+            error "$path: $low to $high in $steps steps is not a bisection band"
+        }
+        format %.1f%% [expr {100.0 * (pow(double($high) / $low, 1.0 / (1 << $steps)) - 1)}]
+    }
+
     proc table_row {cells} {
         return "| [join $cells { | }] |"
     }
@@ -134,7 +157,10 @@ namespace eval datasheet {
             lappend lines [table_row $row]
         }
         lappend lines ""
+        set benches [file join $::datasheet::root benches]
         if {$latch} {
+            set toggle_step [last_step [file join $benches [lindex [dict get $facts toggle] 0].sp]]
+            set hardened_step [last_step [file join $benches [lindex [dict get $facts hardened_toggle] 0].sp]]
             lappend lines [join [list \
                 "The swing is the smaller of the two outputs' swings between the static states, in track\
                  and in hold with either stored value." \
@@ -150,11 +176,13 @@ namespace eval datasheet {
                  end of every half period." \
                 "Above it the rule does not hold at the end of every half period, so leakage that dose opens\
                  in the off-side devices is not turned off." \
-                "Both are found by bisection on the logarithm of the clock, to 1.4% and 2.8%, and each states\
-                 the highest clock that passed." \
+                "Both are found by bisection on the logarithm of the clock, to $toggle_step and\
+                 $hardened_step, and each states the highest clock that passed." \
                 "The hardened toggle clock is a nominal figure, because the kit's mismatch models are not\
                  applied to it, and it is measured at ss_cold only."]]
         } else {
+            set rate_step [last_step [file join $benches [lindex [dict get $facts rate] 0].sp]]
+            set hardened_step [last_step [file join $benches [lindex [dict get $facts hardened_rate] 0].sp]]
             lappend lines [join [list \
                 "The swing is the smaller of the two outputs' swings between the static input states." \
                 "The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in\
@@ -169,8 +197,8 @@ namespace eval datasheet {
                  below 0 V by the end of every bit." \
                 "Above it the rule does not hold at the end of every bit, so leakage that dose opens in the\
                  off-side devices is not turned off." \
-                "Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states\
-                 the highest rate that passed." \
+                "Both are found by bisection on the logarithm of the rate, to $rate_step and $hardened_step,\
+                 and each states the highest rate that passed." \
                 "The hardened data rate is a nominal figure, because the kit's mismatch models are not\
                  applied to it." \
                 "Both rates are measured at ss_cold only."]]

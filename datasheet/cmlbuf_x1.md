@@ -13,7 +13,7 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | VGS_off margin | 48 | 40 | 34 | mV |
 | Supply current | 241.2 | 202.8 | 215.8 | uA |
 | Highest data rate, at least | - | - | 170 | Mb/s |
-| Hardened data rate, at least | - | - | 98 | Mb/s |
+| Hardened data rate, at least | - | - | 99 | Mb/s |
 
 The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
 

@@ -226,7 +226,7 @@ Each bench is an ngspice deck that signoff runs on the extracted netlists. It ta
 
 bypass_CELL is a command bench (benches/bypass.py) on the cell's extracted netlist. It sums every capacitor between a piece of a drain node and a piece of an output, where a piece is the net itself or one of its NET__* pieces from resistance extraction. bypass_min_ff and bypass_max_ff are the least and the greatest coupling of a drain node to its own output, and cross_ff the greatest coupling of a drain node to the other output, which is a few fF of wiring where a comb on the wrong output would put its whole value. signoff's LVS does not compare the combs, and the static levels do not depend on them, so these rows are what holds a comb to its drawn value.
 
-The bias bench prints tail_ua twice, once for a cmlbias with one cmlbuf_x1 load and once for a cmlbias with sixteen. The current is read in a copy of the tail device whose drain is held at the tail voltage of a real load, because a device inside an extracted cell cannot be probed. startup_errors counts the supply ramps (1 us and 1 ms) after which VBN has not settled within 10% of its operating-point value.
+The bias bench prints tail_ua twice, once for a cmlbias with one cmlbuf_x1 load and once for a cmlbias with sixteen. The current is read in a copy of the tail device whose drain is held at the tail voltage of a real load, because a device inside an extracted cell cannot be probed. startup_errors counts the supply ramps (1 us and 1 ms) after which VBN has not settled within 10% of its operating-point value. Each ramp starts from the unpowered state, because ngspice solves the first point of the transient at VDD = 0 V. The operating point is found by source stepping alone, because gmin stepping fails on this deck.
 
 dc_cmlbuf_x1 solves the operating point in both input states. dc_cmllat_x1 runs one transient in which the latch tracks D = 1, holds it while D falls, tracks D = 0 and holds it while D rises, and it reads each state long after its last edge. Its vgs_off_mv covers the clock, sample and hold pairs and the load.
 
@@ -236,10 +236,12 @@ Every rate is found by bisection on its logarithm, and the figure is the highest
 
 | Figure | Band | Steps | Last step |
 |---|---|---|---|
-| toggle_ghz | 50 MHz to 1.6 GHz | 8 | 1.4% |
-| rate_gbps | 25 Mb/s to 1.6 Gb/s | 8 | 1.6% |
-| hardened_ghz | 12.5 MHz to 400 MHz | 7 | 2.8% |
-| hardened_gbps | 25 Mb/s to 1.6 Gb/s | 7 | 3.3% |
+| toggle_ghz | 100 to 800 MHz | 7 | 1.6% |
+| rate_gbps | 60 to 480 Mb/s | 7 | 1.6% |
+| hardened_ghz | 20 to 160 MHz | 6 | 3.3% |
+| hardened_gbps | 35 to 280 Mb/s | 6 | 3.3% |
+
+Each band spans a factor of 8, and its ends lie a factor of 1.8 or more from the figures of the present cells (the divider's at tt, ss and ss_cold, the others' at ss_cold). The first step of the divider's search, at 283 MHz, also carries the delay sequence of the latch under test, whose time step it sets.
 
 `make sim` runs the rate, hardened and step benches at ss_cold only, where the rule is tightest, and every other bench at every corner that it is given. On the resistance-extracted cells each rate search takes several CPU minutes a corner, and tt is left out to keep CI within its time. The sweep is one `signoff sim` for each set of corners.
 
@@ -251,7 +253,7 @@ hardened_cmllat_x1 runs the divider of speed_cmllat_x1 with a cmlbuf_x1 after th
 
 hardened_cmlbuf_x1 sends a PRBS-7 pattern through a cmlbuf_x1 driver into a chain of four cmlbuf_x1 and a load cmlbuf_x1, and every one of these outputs has a fanout of four. It judges the pairs of the four stages and of the load. Each pair is judged by its least VGS_off in the second half of every bit of 127 bits, after 10 bits to settle, up to the time at which its gates cross when the next bit differs. That time is the latency of the pair's gate node, taken on a lead edge from a settled state. The least value lies just before the gates turn wherever a pattern moves the crossing within half a bit.
 
-The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. The tests in tests/hardened.test compare each pair of figures at ss_cold.
+The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. Both step benches take time steps of up to 100 ps and read the waveforms on a 20 ps grid. The tests in tests/hardened.test compare each pair of figures at ss_cold.
 
 ### Faults
 
@@ -281,9 +283,9 @@ The central cells are drawn for the targets below, on the netlist that `signoff 
 |---|---|---|
 | cmlbuf_x1 delay, fanout of one, tt | at most 300 ps | 275 ps |
 | cmlbuf_x1 delay, fanout of four, tt | at most 900 ps | 906 ps, missed (signoff/pending) |
-| Divide-by-two of two cmllat_x1, tt | at least 450 MHz | 448 MHz, missed (signoff/pending) |
-| The same at ss_cold | at least 350 MHz | 366 MHz |
-| Hardened clock of that divider, ss_cold | at least 54 MHz, the figure of the former cells | 56.9 MHz |
+| Divide-by-two of two cmllat_x1, tt | at least 450 MHz | 446 MHz, missed (signoff/pending) |
+| The same at ss_cold | at least 350 MHz | 367 MHz |
+| Hardened clock of that divider, ss_cold | at least 54 MHz, the figure of the former cells | 56.6 MHz |
 | Worst static VGS_off over tt, ss and ss_cold | at most -20 mV | -23.7 mV (cmllat_x1 clock pair, ss_cold) |
 | Worst static VGS_off of 30 mismatch samples, ss_cold | at most 0 V | -7.9 mV (cmllat_x1 clock pair), -14.3 mV for cmlbuf_x1 |
 | cmlbuf_x1 area | at most 1148 um² | 1148.3 um² |
