@@ -23,14 +23,14 @@ Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 i
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| D to Q | rise | 4 | 1200 | 1332 | 1389 |
+| D to Q | rise | 4 | 1200 | 1331 | 1389 |
 | D to Q | fall | 4 | 1191 | 1313 | 1382 |
 | D to Q_N | rise | 4 | 1191 | 1313 | 1382 |
-| D to Q_N | fall | 4 | 1200 | 1332 | 1389 |
-| D_N to Q | rise | 4 | 1200 | 1332 | 1389 |
+| D to Q_N | fall | 4 | 1200 | 1331 | 1389 |
+| D_N to Q | rise | 4 | 1200 | 1331 | 1389 |
 | D_N to Q | fall | 4 | 1191 | 1313 | 1382 |
 | D_N to Q_N | rise | 4 | 1191 | 1313 | 1382 |
-| D_N to Q_N | fall | 4 | 1200 | 1332 | 1389 |
+| D_N to Q_N | fall | 4 | 1200 | 1331 | 1389 |
 | CK to Q | rise | 4 | 1382 | 1534 | 1529 |
 | CK to Q | fall | 4 | 1388 | 1539 | 1535 |
 | CK to Q_N | rise | 4 | 1388 | 1539 | 1535 |
