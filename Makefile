@@ -7,7 +7,7 @@ CORNERS ?= tt ss ss_cold
 TCLSH ?= tclsh
 MEASURED ?= cmlbuf_x1 cmllat_x1
 
-.PHONY: cells lef drc lvs pex sim views unit rules signoff pending test clean
+.PHONY: cells lef drc lvs pex sim views tid unit rules signoff pending test clean
 
 cells:
 	$(MAGIC) tools/build.tcl </dev/null > build.log 2>&1 || { grep '^build:' build.log; exit 1; }
@@ -32,6 +32,11 @@ sim:
 views:
 	cp $(MEASURED:%=build/datasheet/%.md) datasheet/
 	cp $(MEASURED:%=build/verilog/%.v) verilog/
+
+# the total-dose study of the central cells and their twins at ss, ss_cold and tt, through
+# signoff/tid.toml, into build/tid and doc/tid.md (make cells first)
+tid:
+	$(TCLSH) tools/tid.tcl study
 
 unit:
 	$(MAGIC) tests/all.tcl </dev/null > build/unit.log 2>&1; status=$$?; \

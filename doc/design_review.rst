@@ -29,17 +29,17 @@ Findings
      - high
      - The total-dose transform shifted the cell but not the cmlbias diode. With the tail shifted by -100 mV and the diode not, the mirrored current rose from 129 to 369 uA and the swing at ss_cold fell to 0.145 V at step 4. The irradiated part does not have this failure.
      - cmlbias is transformed with the same step in the same run, and VBN and the tail current are reported with the cell's figures.
-     - Not built yet. Pending as ``todo:study:tid``.
+     - tools/tid.tcl transforms the cmlbias of every step deck with the cell, and doc/tid.md (``make tid``) gives VBN and the current of a tail copy at each step. The tid benches are not in ``signoff run`` yet (``todo:study:tid``).
    * - R4
      - medium
      - The gate-controlled edge device, calibrated only at VGS = 0, added 5.6 uA per edge at a VGS near VBN at step 1 (+22% on a 10 um tail of 4 fingers) and +48% at step 4. The total-dose rows would have judged a resized cell.
      - 2 x 0.15 um is taken out of the width of each finger. With zero offsets the transform must reproduce the untransformed DC levels within 1%.
-     - Not built yet. Pending as ``todo:study:tid``.
+     - Changed by D1: the finger keeps its width, and a twin of the edges at zero offset takes their own current back out. The test tid-step-zero and step 0 of ``make tid``, which gives the figures of dc_CELL.
    * - R5
      - medium
      - Edge offsets solved at tt and 25 C carried 0.8 pA to 20 nA at ss_cold for steps of 1 nA to 1 uA, which is 50 to 1,200 times less than stated.
      - Offsets are solved at the corner of each run from the SIGNOFF\_ variables. A second simulation of one element at ss and ss_cold must carry the step current within 10%.
-     - Not built yet. Pending as ``todo:study:tid``.
+     - The tests tid-edge-current and tid-edge-corner (D8).
    * - R6
      - high
      - rules/polder.drc ran its ring rules on the ``_ng`` twins and on ring_soft, which have no rings by design. CI would fail on a clean tree, and the ring and VBN faults could not be told apart.
@@ -87,7 +87,7 @@ A second reading of the fixed plan raised two cases about the benches that judge
    * - S1
      - A dose bench that drives the dosed cell from fixed, undosed input levels hides the edge leakage. At ss_cold and step 4 a dosed driver with a swing near 537 mV puts the VGS_off of the next pair near +11 mV. Its 16 edges then leak about 16 uA past the off device while the tail current stays fixed, so both output levels move by about 16 uA x 3.3 kOhm and the swing loses about 106 mV, which leaves it near 431 mV.
      - Not shown on a bench of the project, because the dose bench is not built yet.
-     - Each input pair of a dose bench is driven by a cmlbuf_x1 under the same dose step and the same dosed cmlbias, never by fixed levels. The rule is carried by the pending row ``todo:study:tid``.
+     - Each input pair of a dose bench is driven by a cmlbuf_x1 under the same dose step and the same dosed cmlbias, never by fixed levels. benches/tid/static_cmlbuf_x1.sp and static_cmllat_x1.sp do so, and their runs are in doc/tid.md (``make tid``).
    * - S2
      - A cell can meet its own swing row of 450 mV and still break the inverted-source rule in the cell that it drives.
      - Yes. In a schematic run at ss_cold, one cmlbuf_x1 driven from ideal levels with a 550 mV swing and a high level of 0.895 V (that of the real buffer) had VGS_off = +109.5 mV. VGS_off turns positive below a driving swing of 659.5 mV at ss_cold, 654.4 mV at tt and 626.5 mV at ss. The real cmlbuf_x1 swings 707 mV at ss_cold on the schematic.
@@ -116,7 +116,7 @@ A review of the change of the operating point and of the shifter bypass raised f
      - high
      - A running divide-by-two never reached the rule at its quoted rates. Its clock pair sat at +157 mV at the end of each half period at 528 MHz at ss_cold and at +101 mV at 300 MHz, and reached -9 mV only at 100 MHz, with or without the bypass. No bench looked, so a datasheet would have printed a toggle rate far above the rate at which the hardening holds.
      - Every speed figure has a hardened rate beside it: the highest rate at which every pair of a running divider and of a PRBS-7 chain has VGS_off at or below 0 V at the end of each half period or bit, at ss_cold, on the extracted netlist. The total-dose bench also runs the divider at that rate under dose.
-     - hardened_cmllat_x1 and hardened_cmlbuf_x1 in ``make sim`` on every landing, with their figures in both datasheets, the bench tests in tests/hardened.test, and the comparison of each figure with the step benches (step_cmllat_x1, step_cmlbuf_x1). The running case of the total-dose bench is not built yet (``todo:study:tid``).
+     - hardened_cmllat_x1 and hardened_cmlbuf_x1 in ``make sim`` on every landing, with their figures in both datasheets, the bench tests in tests/hardened.test, and the comparison of each figure with the step benches (step_cmllat_x1, step_cmlbuf_x1). The running case of the total-dose bench, a divider at the hardened clock of the datasheet under every step, is in tid_cmllat_x1 and doc/tid.md (``make tid``), and not yet in ``signoff run`` (``todo:study:tid``).
    * - V3
      - medium
      - Magic's ``lef write -hide`` wrote two separate Metal3 blocks of a test cell as one obstruction rectangle over a Metal2 pin between them. Two bypass capacitors of 200 fF need about 315 um² of cmlbuf_x1, which is all the room above the pins, so any Metal3 between them leaves Y and Y_N with no access point.
@@ -286,7 +286,7 @@ A review of the plan to move cmlbias, cmlbuf_x1, cmllat_x1 and the twins to the 
 Shorter bench runs
 ------------------
 
-CI took 43.2 and 47.6 minutes on 2 cores after the faster central cells landed, and most of that time went to `make sim` on the resistance-extracted cells. The plan cut the bands and step counts of the four searches, raised the largest time step of the two step benches from 20 to 100 ps, and changed the bias bench. A review hunted for faults in the plan before it was built. It ran single search steps and short decks on the netlists of the CI run of ee8ed22, and it did not run a whole search with the new bands, the mismatch models or the planted faults. T1 to T6 are its findings.
+CI took 43.2 and 47.6 minutes on 2 cores after the faster central cells landed, and most of that time went to ``make sim`` on the resistance-extracted cells. The plan cut the bands and step counts of the four searches, raised the largest time step of the two step benches from 20 to 100 ps, and changed the bias bench. A review hunted for faults in the plan before it was built. It ran single search steps and short decks on the netlists of the CI run of ee8ed22, and it did not run a whole search with the new bands, the mismatch models or the planted faults. T1 to T6 are its findings. With the changes, CI on a fresh clone of 80c361c took 36.4 minutes on 2 cores, of which ``make sim`` took 1542 s against 1854 s before.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,68 @@ CI took 43.2 and 47.6 minutes on 2 cores after the faster central cells landed, 
      - Found by reasoning. A search that fails every step prints no figure, and ``make sim`` then stops with "printed no figure", which reads like a broken deck. The narrower bands make this more likely after a sizing change.
      - Not fixed. ``make sim`` fails, so the case is never taken for a pass.
      - Open.
+
+Total-dose transform
+--------------------
+
+A review of the plan for spec/tid.json and tools/tid.tcl hunted for faults before the transform was built. It ran single devices, a hand-written stage copied finger by finger from cmlbuf_x1 and a chain of three such stages on a diode bias, with the kit's models at tt, ss and ss_cold, and a throw-away prototype of the transform. It did not simulate the extracted cells, the real cmlbias, any transient or the CI time. D1 to D9 are its findings, and D10 was found while the benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The plan took 2 x 0.15 um out of each finger for its two edge devices (R4). The kit's model has a strong narrow-width term, so a standalone 0.15 um device carries less than a 0.15 um strip of a wide channel, and at step 0 the split changed device currents by 1% to 9% (an 8 um tail finger at VGS = 0.3 V lost 6.1% at ss_cold, and the 1.2 um start-up finger of cmlbias lost 27%). With the bias transformed too the mirror hid most of it, but with VBN held the low level of a stage moved by 2.1% to 6.1%.
+     - Each finger keeps its width. Its edges are one device line of m = 2 x ng x m at the edge offset, and a twin of that line at zero offset stands on copies of the finger's four terminal voltages, its current taken back out of the drain. The edges then add only the step's extra leakage, and at step 0 the cell is unchanged.
+     - The test tid-step-zero, which holds the levels and the load current of a stage on a fixed VBN within 1% at tt, ss and ss_cold (they agree to the printed digits), and step 0 of the study, which gives the figures of dc_CELL.
+   * - D2
+     - high
+     - The planned hand estimate of the swing loss, 2 x (edges of the off side) x I_edge x R_L with the step's current, assumed that each edge carries that current in the cell. The offset is solved with the source and bulk at 0 V, while the off switch's source sits on the tail (0.3 to 0.5 V), so the body effect leaves each edge 0.19 to 0.32 of the step at VGS_off = 0 and 0.05 to 0.11 at -50 mV. In the reviewer's chain the tail current also rose with the dose, and the swing grew.
+     - The hand stage has an ideal tail and its pair's bulk on the tail, so the edges see the bias at which their offset was solved. Its swing loss at step 4 and ss_cold is 16.5 mV against 20 mV by hand (the edges see 0.73 V of VDS, not VDD).
+     - The test tid-hand-swing-loss, which also fails an estimate twice or half as large. With the bulk at VSS the same stage loses a third as much, which the cells' figures reflect.
+   * - D3
+     - medium
+     - A resistor of VDD over the step's current carries it only at VDS = VDD. At the off switch's 0.6 V it carries half, and resistors across the tail add to the tail current and raise the swing.
+     - Kept as the specification words it (a plain resistor of the same current at VDD), reported and never gated. The report states the calibration point.
+     - Reported in doc/tid.md. No test of its current in the cell.
+   * - D4
+     - medium
+     - m was ignored, so a w=1.2u m=4 device would have lost 18% of its current.
+     - The edges take m = 2 x ng x m.
+     - The test tid-continued.
+   * - D5
+     - medium
+     - A parameter on a continuation line would survive the rewritten line, and ngspice takes the last of two w values without a warning.
+     - Continuation lines are joined to the line that they continue, across comment lines, before a line is parsed, and the parameters are read by name in any case. The finger keeps its width (D1), so no parameter is rewritten.
+     - The test tid-continued.
+   * - D6
+     - low
+     - Nothing stopped a finger from being narrower than its edges. The kit accepts w = 0.12 um silently, and ngspice crashed without a message at w = 1e-12.
+     - A finger narrower than two edge widths, a fractional ng or m and an expression in place of a number fail with the line.
+     - The test tid-narrow.
+   * - D7
+     - low
+     - An edge line written with only w and l takes the wrapper's default junctions and pre_layout, which added 3.4% to the drain capacitance of a 5 um finger.
+     - Edge and twin lines carry as = ad = 1e-30 and ps = pd = 0, and copy pre_layout and trise from their finger.
+     - The test tid-fingers checks the lines. No AC test.
+   * - D8
+     - medium
+     - A cache of offsets keyed by length and step alone would bring R5 back in a study that runs several corners in one process. An offset solved at ss carries 1.5e-4 of the step at ss_cold.
+     - Offsets are solved in each run at its own corner, and nothing is cached across runs.
+     - The tests tid-edge-current (each corner's offset carries its step within 10%) and tid-edge-corner (an offset solved at ss carries less than a tenth of step 1 at ss_cold).
+   * - D9
+     - low
+     - The current of an edge against its gate has a floor of junction leakage and rises again toward negative gates, so a search from the bottom of the sweep could take the wrong crossing. tapguard has no devices, and an empty netlist needed a definition.
+     - The search runs down from the top of the sweep. A text without a subcircuit fails, and a subcircuit without devices passes unchanged.
+     - The tests tid-edge-current, tid-empty and tid-no-devices.
+   * - D10
+     - medium
+     - With the dosed cells, the divider's operating point failed at step 0 and ss_cold when ngspice took source stepping at once, as speed_cmllat_x1 does (timestep too small at a gate source of cmlbias).
+     - The running divider of the total-dose bench leaves the operating point to gmin stepping, which completes.
+     - The study's runs at ss, ss_cold and tt.

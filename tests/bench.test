@@ -180,26 +180,33 @@ namespace eval bench_test {
     } -result {{600.0 600.0} 2.0}
 
     # The tail copies stand in for the drawn tail, so they must have its size.
-    ::test bench-bias-tail-copy {each tail copy of the bias bench has the width, length and fingers of the cmlbuf_x1 tail} -body {
-        set fd [open [file join $::root cells cmlbuf_x1.cdl]]
+    proc tail_size {cell} {
+        set fd [open [file join $::root cells $cell.cdl]]
         set schematic [read $fd]
         close $fd
-        set fd [open [file join $::root benches bias.sp]]
-        set bench [read $fd]
-        close $fd
         if {![regexp -line {^XM\S* tail VBN VSS VSS sg13_lv_nmos (.*)$} $schematic -> drawn]} {
-            error "cells/cmlbuf_x1.cdl has no tail device"
+            error "cells/$cell.cdl has no tail device"
         }
-        set size [lrange [regexp -all -inline {(?:w|l|ng)=\S+} $drawn] 0 2]
-        set copies [regexp -all -line -inline {^XMT\S* \S+ \S+ 0 0 sg13_lv_nmos (.*)$} $bench]
+        lrange [regexp -all -inline {(?:w|l|ng)=\S+} $drawn] 0 2
+    }
+
+    ::test bench-bias-tail-copy {each tail copy of the bias and total-dose benches has the width, length and fingers of its cell's tail} -body {
         set wrong {}
-        foreach {line parameters} $copies {
-            if {[lrange [regexp -all -inline {(?:w|l|ng)=\S+} $parameters] 0 2] ne $size} {
-                lappend wrong $line
+        set count 0
+        foreach {file cell} {bias.sp cmlbuf_x1 tid/static_cmlbuf_x1.sp cmlbuf_x1 tid/static_cmllat_x1.sp cmllat_x1} {
+            set fd [open [file join $::root benches $file]]
+            set bench [read $fd]
+            close $fd
+            set size [tail_size $cell]
+            foreach {line parameters} [regexp -all -line -inline {^XMT\S* \S+ \S+ 0 0 sg13_lv_nmos (.*)$} $bench] {
+                incr count
+                if {[lrange [regexp -all -inline {(?:w|l|ng)=\S+} $parameters] 0 2] ne $size} {
+                    lappend wrong "$file: $line"
+                }
             }
         }
-        list [expr {[llength $copies] / 2}] $size $wrong
-    } -result {2 {w=112u l=1u ng=14} {}}
+        list $count [tail_size cmlbuf_x1] [tail_size cmllat_x1] $wrong
+    } -result {4 {w=112u l=1u ng=14} {w=112u l=1u ng=14} {}}
 
     # latch off-side VGS
     # Every drive swings 800 mV, so with the default VGS_on of 700 mV every pair's VGS_off is -100 mV,

@@ -145,7 +145,8 @@ polder::cell refuses any cell that signoff/polder.toml does not list, with an er
 | `make rules` | The hardening deck on each built GDS. |
 | `make drc`, `make lvs`, `make pex` | That signoff check alone. |
 | `make sim` | Runs the benches of the cells in MEASURED (cmlbuf_x1 and cmllat_x1 by default) at the corners in CORNERS (tt, ss and ss_cold by default) through `signoff sim` into build/measured/CELL, then writes the datasheet and the Verilog model with specify delays into build/datasheet and build/verilog. The specify delays take the slower of ss and ss_cold, so both corners are needed. |
-| `make views` | Copies the datasheets and Verilog of the last `make sim` into datasheet/ and verilog/ for committing. |
+| `make views` | Copies the datasheets and Verilog of the last `make sim` into datasheet/ and verilog/ for committing. Run `make clean` before the `make cells` and `make sim` whose views are committed. Device cells left in build/ from an earlier build change the order in which Magic extracts a cell, which moved the D to Q delay of cmllat_x1 at ss by 0.08 ps and its rounded figure with it, and signoff's rebuilt check compares the committed views with those of a fresh build. |
+| `make tid` | The total-dose study (section Total dose): `signoff sim signoff/tid.toml` of the four tid benches at ss, ss_cold and tt into build/tid, then doc/tid.md. |
 | `make signoff` | `signoff run signoff/polder.toml`. |
 | `make pending` | Prints signoff/pending. |
 | `make unit` | Runs the tcltest files under tests/ in Magic. The runner ends on `N passed, N failed`. |
@@ -255,13 +256,35 @@ hardened_cmlbuf_x1 sends a PRBS-7 pattern through a cmlbuf_x1 driver into a chai
 
 The step benches give a second simulation of each search figure. step_cmlbuf_x1 takes the step response of the same chain and of the fanout-of-four path from one edge. For an isolated bit after a long run, superposition of a pair's step response v with itself one bit later gives v(t) + v(t - T) - v(0), and the shortest bit T at which this reaches 0 V in the window of the search gives estimate_gbps. An isolated bit opens the eye by the swing times 2 (s(L + T/2) - s(L - T/2)) - 1, where s is the normalized step response of an output and L its latency, which gives eye_estimate_gbps. step_cmllat_x1 runs the divider on a 25 MHz clock and takes the longest time from the onset of a stage's clock to the last time at which one of its pairs stands above 0 V, plus the guard, as the shortest half period, which gives estimate_ghz. Both step benches take time steps of up to 100 ps and read the waveforms on a 20 ps grid. The tests in tests/hardened.test compare each pair of figures at ss_cold.
 
+### Total dose
+
+tools/tid.tcl rewrites the netlist that signoff extracts for one dose step of spec/tid.json, which holds the steps for the transform, the benches and the report alike.
+
+| Step | NMOS dVth | PMOS dVth | Leakage per NMOS edge |
+|---|---|---|---|
+| 0 | 0 mV | 0 mV | 0 |
+| 1 | -25 mV | -50 mV | 1 nA |
+| 2 | -50 mV | -100 mV | 10 nA |
+| 3 | -75 mV | -150 mV | 100 nA |
+| 4 | -100 mV | -200 mV | 1 uA |
+
+Every sg13_lv device takes a source in series with its gate, so that it sees its gate voltage less the step's dVth. Each NMOS finger has two STI edges. They are one sg13_lv_nmos line of 0.15 um width, the finger's length and m = 2 x ng x m, whose gate stands the edge offset above the finger's gate. A twin of that line at zero offset sits on copies of the finger's four terminal voltages, and an F source takes its current back out of the finger's drain. The edges therefore add only the extra leakage of the step, and the finger keeps its width (design review D1). The edge offset is solved in each run at that run's corner, from a sweep of one edge device, so that each edge carries the step's current above its zero-offset current at VGS = 0 V and VDS = VDD. The resistor variant has no edge devices but a resistor of VDD over the leakage of all edges beside each finger. It carries the step's current at VDS = VDD and less at the lower VDS of a switch, and it is reported, never gated.
+
+The offset is solved with the source and the bulk at 0 V. In a cell the off switch's source sits on the tail, 0.2 to 0.4 V above the bulk, so the body effect leaves each edge a fraction of the step's current there (about a third at VGS_off = 0 V and ss_cold, in the runs of design review D2).
+
+tid_CELL runs `tclsh tools/tid.tcl bench CELL` as a signoff command bench, whose $SIGNOFF_NETLIST holds the cell, cmlbuf_x1 and cmlbias. For each step it writes a deck from benches/tid/static_CELL.sp, in which the cmlbias, the driver, the cell and its load all stand at that step, and reads the swing, VGS_off, the wrong outputs over the static states, VBN and the current of a copy of the tail at the same step. The twins run their family's deck with the twin under test. For cmllat_x1 the same step also runs a divide-by-two (benches/tid/divider_cmllat_x1.sp) at the hardened toggle clock that the datasheet states at ss_cold, which must divide with 450 mV, and a step at which it does not counts one error. The bench prints a line for each step and element, and swing_min_mv and logic_errors of the gate-controlled element for the rows CELL_tid_swing and CELL_tid_errors.
+
+tid_cmlbuf_x1 is a bench of signoff/polder.toml, so `signoff run` judges the rows cmlbuf_x1_tid_swing and cmlbuf_x1_tid_errors at ss and ss_cold on every landing, with the gate-controlled element alone. signoff/tid.toml includes signoff/polder.toml and adds tid_cmllat_x1 and the twins' benches. `make tid` runs all four at ss, ss_cold and tt with both elements (TID_VARIANTS) and writes doc/tid.md, which says that it is generated. tid_cmllat_x1 took 901 s at ss and 791 s at ss_cold in `make tid`, with eight runs sharing eight cores, mostly in the running divider, and CI on 2 cores has no room for it yet, so its rows stay on the pending list.
+
+In `make tid` of this tree (doc/tid.md) both cells keep their logic and more than 450 mV at every step at ss and ss_cold with the gate-controlled element. The least swings are 564.6 mV (ss) and 493.7 mV (ss_cold) for cmlbuf_x1 and 560.5 mV and 488.0 mV for cmllat_x1, all at step 3, and the divider divides at 57 MHz at every step with at least 472.5 mV. VBN falls with each step (391.7 to 229.3 mV at ss_cold), and the tail current falls up to step 3 and rises again at step 4. The inverted-source rule does not hold at every step. The worst VGS_off of cmllat_x1 reaches -0.3 mV at step 2 and +11.2 mV at step 3 at ss_cold, and +35.0 mV at step 4 at tt (``miss:design:tid_vgs_off`` in signoff/pending).
+
 ### Faults
 
 Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project and rebuilds with `make cells`. The named signoff check must then fail, or `make rules` must report the named rule.
 
 | Fault | Change | Caught by |
 |---|---|---|
-| tail_source_cut | The via columns that join the cmlbuf_x1 tail source to its drops onto the VSS ring are removed. | signoff lvs on cmlbuf_x1 |
+| tail_source_cut | polder::tail_drops draws no via columns, so the tail source of cmlbuf_x1 has no path to the VSS ring. | signoff lvs on cmlbuf_x1 |
 | tail_halved | The cmlbuf_x1 tail is halved in the layout source and the schematic alike, so LVS still matches. | signoff spec, row cmlbuf_x1_vgs_off |
 | ring_segment_removed | The tap diffusion and contacts of one side of the cmllat_x1 ptap ring are erased. | `make rules`, ring.nmos on cmllat_x1 |
 | vbn_on_vss | The generator draws the VBN track into the VSS rail while its vias stay in place. | `make rules`, template.vbn on cmlbuf_x1 |
@@ -269,7 +292,7 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
 
 ### Unit tests
 
-The tcltest files under tests/ cover the template reader, the device wrappers, the router, the comb capacitor, polder::cell and polder::views, the EXTBlock and LEF steps, the hardening deck, the bench decks, the coupling bench, the measured table and its writers, and the sizing study's evaluation. Their own inputs are in tests/cases. tests/capacitor.test compares a comb of 150 fF with the hand calculation of its fingers and with Magic's extraction of it.
+The tcltest files under tests/ cover the template reader, the device wrappers, the router, the comb capacitor, polder::cell and polder::views, the EXTBlock and LEF steps, the hardening deck, the bench decks, the coupling bench, the measured table and its writers, the sizing study's evaluation and the total-dose transform. Their own inputs are in tests/cases. tests/capacitor.test compares a comb of 150 fF with the hand calculation of its fingers and with Magic's extraction of it.
 
 ## Performance
 
@@ -304,4 +327,4 @@ The areas below are the sizes in the committed LEF files, which polder::views wr
 
 ## Not built yet
 
-signoff/pending lists what is not built yet and the figures that are not met. This covers the remaining cells (the x2 drives, the two-input cells, the flip-flop, cml2cmos_x1 with its Liberty, fill and the abutment cell), the total-dose and upset studies, the extra corners, the demonstrators, the pin-access check and the fault that waits for the multiplexer. The specification rows of those cells and studies stay in the locked limits and are listed there as pending. The stretch delay goal of cmlbuf_x1 is not met and is listed there as well. `make test` prints the whole list.
+signoff/pending lists what is not built yet and the figures that are not met. This covers the remaining cells (the x2 drives, the two-input cells, the flip-flop, cml2cmos_x1 with its Liberty, fill and the abutment cell), the total-dose bench of cmllat_x1 in `signoff run`, the upset study, the extra corners, the demonstrators, the pin-access check and the fault that waits for the multiplexer. The specification rows of those cells and studies stay in the locked limits and are listed there as pending. The stretch delay goal of cmlbuf_x1 is not met and is listed there as well. `make test` prints the whole list.

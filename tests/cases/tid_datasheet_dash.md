@@ -1,0 +1,5 @@
+# cmllat_x1
+
+| Figure | tt | ss | ss_cold | Unit |
+| --- | --- | --- | --- | --- |
+| Hardened toggle clock, at least | - | - | - | MHz |
