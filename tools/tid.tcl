@@ -372,14 +372,18 @@ namespace eval tid {
         error "tid: the sweep does not reach $gate V"
     }
 
-    # Gate offset at which an edge device of length l um carries current above its current at zero
-    # offset, at VGS = 0 V and VDS = VDD and the corner of the header.
-    proc edge_offset {header l current folder} {
+    # gate offset at which a swept edge device carries current above its current at zero offset
+    proc extra_offset {points current} {
         if {$current <= 0} {
             error "tid: an edge current of $current A has no offset"
         }
-        set points [edge_sweep $header $l $folder]
         offset_at $points [expr {$current + [current_at $points 0]}]
+    }
+
+    # Gate offset at which an edge device of length l um carries current above its current at zero
+    # offset, at VGS = 0 V and VDS = VDD and the corner of the header.
+    proc edge_offset {header l current folder} {
+        extra_offset [edge_sweep $header $l $folder] $current
     }
 
     # the figures that each kind of step deck prints, each exactly once
@@ -464,8 +468,7 @@ namespace eval tid {
                     if {![dict exists $sweeps $key]} {
                         dict set sweeps $key [edge_sweep $header $key [file join $folder sweep_$key]]
                     }
-                    set points [dict get $sweeps $key]
-                    dict set offsets $key [offset_at $points [expr {$current + [current_at $points 0]}]]
+                    dict set offsets $key [extra_offset [dict get $sweeps $key] $current]
                 }
             }
             dict set by_step [dict get $step step] $offsets
@@ -722,30 +725,41 @@ namespace eval tid {
         return [join $lines \n]
     }
 
+    # the signoff sim of the study, without its job count and folder
+    proc study_command {} {
+        variable study_cells
+        variable study_corners
+        list signoff sim signoff/tid.toml {*}[lmap cell $study_cells {string cat tid_ $cell}] \
+            --corner [join $study_corners ,]
+    }
+
+    # doc/tid.md from build/tid
+    proc write_report {} {
+        variable root
+        set text [report [file join $root build tid] [join [study_command]]]
+        set fd [open [file join $root doc tid.md] w]
+        puts $fd $text
+        close $fd
+    }
+
     # the study: every cell at every corner with both elements through one signoff sim, then the report
     proc study {} {
         variable root
-        variable study_cells
-        variable study_corners
         set jobs [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ?
             $::env(JOBS) : [exec nproc]}]
-        set benches [lmap cell $study_cells {string cat tid_ $cell}]
-        set out [file join build tid]
-        set command [list signoff sim signoff/tid.toml {*}$benches --corner [join $study_corners ,]]
+        set command [study_command]
         set here [pwd]
         cd $root
         try {
-            set status [catch {exec env TID_VARIANTS=gate\ resistor {*}$command -j $jobs --out $out >@ stdout 2>@ stderr}]
-            if {$status} {
-                error "tid: [join $command] failed"
-            }
-            set text [report $out [join $command]]
-            set fd [open [file join doc tid.md] w]
-            puts $fd $text
-            close $fd
+            set status [catch {exec env TID_VARIANTS=gate\ resistor {*}$command -j $jobs --out [file join build tid] \
+                >@ stdout 2>@ stderr}]
         } finally {
             cd $here
         }
+        if {$status} {
+            error "tid: [join $command] failed"
+        }
+        write_report
     }
 
     proc main {arguments} {
@@ -771,11 +785,7 @@ namespace eval tid {
                 study
             }
             report {
-                set command "signoff sim signoff/tid.toml [join [lmap cell $::tid::study_cells {string cat tid_ $cell}]] --corner [join $::tid::study_corners ,]"
-                set text [report [file join $::tid::root build tid] $command]
-                set fd [open [file join $::tid::root doc tid.md] w]
-                puts $fd $text
-                close $fd
+                write_report
             }
             default {
                 error $usage
