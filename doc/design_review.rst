@@ -74,7 +74,7 @@ Findings
 Second reading
 --------------
 
-A second reading of the fixed plan raised two cases about the benches that judge the inverted-source rule.
+A second reading of the fixed plan raised S1 and S2 about the benches that judge the inverted-source rule. S3 was found later on the landed cells.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,10 @@ A second reading of the fixed plan raised two cases about the benches that judge
      - A cell can meet its own swing row of 450 mV and still break the inverted-source rule in the cell that it drives.
      - Yes. In a schematic run at ss_cold, one cmlbuf_x1 driven from ideal levels with a 550 mV swing and a high level of 0.895 V (that of the real buffer) had VGS_off = +109.5 mV. VGS_off turns positive below a driving swing of 659.5 mV at ss_cold, 654.4 mV at tt and 626.5 mV at ss. The real cmlbuf_x1 swings 707 mV at ss_cold on the schematic.
      - Every dc_CELL bench loads each output pair with a cmlbuf_x1 and includes the off-side VGS of that buffer in vgs_off_mv. dc_cmlbuf_x1 does so now through its load instance xload.
+   * - S3
+     - dc_cmllat_x1 steers its clock driver to the rail, which gives the clock pair more VGS_off margin than a clock driver fed by a CML cell.
+     - Yes, at ss_cold.
+     - The manual and the cmllat_x1 datasheet say so.
 
 Speed change
 ------------

@@ -124,8 +124,13 @@ namespace eval datasheet {
         if {[llength $pairs] > 1} {
             set driving "a $driver driving each input pair"
         }
+        set measured_with "The figures were measured on the extracted netlist, with a cmlbias on VBN and $driving"
+        if {$latch} {
+            append measured_with ", whose inputs are steered by ideal sources at VDD and VDD - 0.8 V." \
+                " A clock driver fed by another CML cell leaves the clock pair a smaller margin"
+        }
         lappend lines "## Characteristics" ""
-        lappend lines "The figures were measured on the extracted netlist, with a cmlbias on VBN and $driving."
+        lappend lines "$measured_with."
         lappend lines ""
         lappend lines [table_row [concat Figure $corners Unit]]
         lappend lines [table_row [lrepeat [expr {[llength $corners] + 2}] ---]]
@@ -218,7 +223,10 @@ namespace eval datasheet {
                  $load inputs as the load." \
                 "$data to $stored is taken in track, while $enable is high, from the crossing of the data pair." \
                 "$enable to $stored is taken from the rising crossing of the clock pair, with $data set up\
-                 before it."]
+                 before it." \
+                "$data and $enable are each driven by a $driver that carries no other load and is steered\
+                 by ideal edges." \
+                "A driver with a larger fanout gives longer delays."]
         } else {
             set sentences [list \
                 "Delays are given in ps from the crossing of the input pair to the crossing of the output\

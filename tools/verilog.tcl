@@ -48,6 +48,11 @@ namespace eval verilog {
         lappend lines ""
 
         lappend lines "  // differential delays with a fanout of four, the greater of ss and ss_cold"
+        if {$data ne ""} {
+            set driver [dict get $facts driver]
+            lappend lines "  // $data and $enable are each driven by a $driver that carries no other load and is"
+            lappend lines "  // steered by ideal edges. A driver with a larger fanout gives longer delays."
+        }
         lappend lines "  specify"
         foreach arc [measured::arcs $facts] {
             lassign $arc from to prefix edge

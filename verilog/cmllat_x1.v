@@ -14,6 +14,8 @@ module cmllat_x1 (D, D_N, CK, CK_N, Q, Q_N, VBN, VDD, VSS);
   assign Q_N = !Q;
 
   // differential delays with a fanout of four, the greater of ss and ss_cold
+  // D and CK are each driven by a cmlbuf_x1 that carries no other load and is
+  // steered by ideal edges. A driver with a larger fanout gives longer delays.
   specify
     (D => Q) = (1.389, 1.382);
     (D => Q_N) = (1.382, 1.389);

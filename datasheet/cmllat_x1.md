@@ -5,7 +5,7 @@ cmllat_x1 is a CML latch (Q = D while CK is high, Q_N = !Q) with the differentia
 
 ## Characteristics
 
-The figures were measured on the extracted netlist, with a cmlbias on VBN and a cmlbuf_x1 driving each input pair.
+The figures were measured on the extracted netlist, with a cmlbias on VBN and a cmlbuf_x1 driving each input pair, whose inputs are steered by ideal sources at VDD and VDD - 0.8 V. A clock driver fed by another CML cell leaves the clock pair a smaller margin.
 
 | Figure | tt | ss | ss_cold | Unit |
 | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ The swing is the smaller of the two outputs' swings between the static states, i
 
 ## Delay
 
-Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |

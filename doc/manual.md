@@ -209,7 +209,7 @@ CELL stands for each logic cell of the full library (cmlbuf_x1, cmlbuf_x2, cmlla
 
 ### Benches
 
-Each bench is an ngspice deck that signoff runs on the extracted netlists. It takes VBN from a cmlbias, not from an ideal source. Ideal differential sources steer a cmlbuf_x1 driver, and the driver feeds the cell under test, so the cell sees real CML levels. Each output pair of the cell under test is loaded by a cmlbuf_x1, and in the dc benches the off-side VGS of that load counts toward vgs_off_mv, because a cell can meet its own swing row and still break the rule in the cell that it drives.
+Each bench is an ngspice deck that signoff runs on the extracted netlists. It takes VBN from a cmlbias, not from an ideal source. Ideal differential sources at VDD and VDD - 0.8 V steer a cmlbuf_x1 driver, which feeds the cell under test. A driver steered to the rail has a lower low level than one fed by another CML cell, so the clock pair of cmllat_x1 has less VGS_off margin in a clock tree than these benches give. Each output pair of the cell under test is loaded by a cmlbuf_x1, and in the dc benches the off-side VGS of that load counts toward vgs_off_mv, because a cell can meet its own swing row and still break the rule in the cell that it drives.
 
 | Bench | Cell | Figures | Rows |
 |---|---|---|---|
@@ -231,7 +231,7 @@ The bias bench prints tail_ua twice, once for a cmlbias with one cmlbuf_x1 load 
 
 dc_cmlbuf_x1 solves the operating point in both input states. dc_cmllat_x1 runs one transient in which the latch tracks D = 1, holds it while D falls, tracks D = 0 and holds it while D rises, and it reads each state long after its last edge. Its vgs_off_mv covers the clock, sample and hold pairs and the load.
 
-speed_cmlbuf_x1 times the differential crossings of a cmlbuf_x1 on a 62.5 MHz clock. delay_ps is its slower edge with a fanout of four, and delay_fo1_ps the slower edge with a fanout of one. The cmlbuf_x1 that drives the device under test has the same fanout, as in a chain of equal stages. current_ua is the mean supply current of the fanout-of-four cell. rate_cmlbuf_x1 gives rate_gbps, the highest rate of a PRBS-7 pattern (x^7 + x^6 + 1) at which the eye of the same fanout-of-four cell is open by the limit of the swing row on both outputs: at the centre of each of 127 bits, the lowest high level of an output must stand 450 mV above its highest low level. The centre of a bit is its boundary plus the output's latency, which is taken on a lead edge from a settled state, plus half a bit. speed_cmllat_x1 finds toggle_ghz on a divide-by-two loop of two cmllat_x1, each clocked through its own cmlbuf_x1 from a clock that another cmlbuf_x1 shapes, and it times D to Q in track and CK to Q on a separate latch with a fanout of four. A clock passes when the output period stays within 2% of two clock periods and both outputs swing 450 mV.
+speed_cmlbuf_x1 times the differential crossings of a cmlbuf_x1 on a 62.5 MHz clock. delay_ps is its slower edge with a fanout of four, and delay_fo1_ps the slower edge with a fanout of one. The cmlbuf_x1 that drives the device under test has the same fanout, as in a chain of equal stages. current_ua is the mean supply current of the fanout-of-four cell. rate_cmlbuf_x1 gives rate_gbps, the highest rate of a PRBS-7 pattern (x^7 + x^6 + 1) at which the eye of the same fanout-of-four cell is open by the limit of the swing row on both outputs: at the centre of each of 127 bits, the lowest high level of an output must stand 450 mV above its highest low level. The centre of a bit is its boundary plus the output's latency, which is taken on a lead edge from a settled state, plus half a bit. speed_cmllat_x1 finds toggle_ghz on a divide-by-two loop of two cmllat_x1, each clocked through its own cmlbuf_x1 from a clock that another cmlbuf_x1 shapes, and it times D to Q in track and CK to Q on a separate latch with a fanout of four. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. A clock passes when the output period stays within 2% of two clock periods and both outputs swing 450 mV.
 
 Every rate is found by bisection on its logarithm, and the figure is the highest step that passed. A search that never passed prints no figure, and one that never failed prints its figure and a note.
 
@@ -276,7 +276,7 @@ tid_CELL runs `tclsh tools/tid.tcl bench CELL` as a signoff command bench, whose
 
 tid_cmlbuf_x1 is a bench of signoff/polder.toml, so `signoff run` judges the rows cmlbuf_x1_tid_swing and cmlbuf_x1_tid_errors at ss and ss_cold on every landing, with the gate-controlled element alone. signoff/tid.toml includes signoff/polder.toml and adds tid_cmllat_x1 and the twins' benches. `make tid` runs all four at ss, ss_cold and tt with both elements (TID_VARIANTS) and writes doc/tid.md, which says that it is generated. tid_cmllat_x1 took 901 s at ss and 791 s at ss_cold in `make tid`, with eight runs sharing eight cores, mostly in the running divider, and CI on 2 cores has no room for it yet, so its rows stay on the pending list.
 
-In `make tid` of this tree (doc/tid.md) both cells keep their logic and more than 450 mV at every step at ss and ss_cold with the gate-controlled element. The least swings are 564.6 mV (ss) and 493.7 mV (ss_cold) for cmlbuf_x1 and 560.5 mV and 488.0 mV for cmllat_x1, all at step 3, and the divider divides at 57 MHz at every step with at least 472.5 mV. VBN falls with each step (391.7 to 229.3 mV at ss_cold), and the tail current falls up to step 3 and rises again at step 4. The inverted-source rule does not hold at every step. The worst VGS_off of cmllat_x1 reaches -0.3 mV at step 2 and +11.2 mV at step 3 at ss_cold, and +35.0 mV at step 4 at tt (``miss:design:tid_vgs_off`` in signoff/pending).
+In `make tid` of this tree (doc/tid.md) both cells keep their logic and more than 450 mV at every step at ss and ss_cold with the gate-controlled element. The least swings are 564.6 mV (ss) and 493.7 mV (ss_cold) for cmlbuf_x1 and 560.5 mV and 488.0 mV for cmllat_x1, all at step 3, and the divider divides at 57 MHz at every step with at least 472.5 mV. VBN falls with each step (391.7 to 229.3 mV at ss_cold), and the tail current falls up to step 3 and rises again at step 4. The inverted-source rule does not hold at every step. The worst VGS_off of cmllat_x1 reaches -0.3 mV at step 2 and +11.2 mV at step 3 at ss_cold, and +35.0 mV at step 4 at tt, with the drivers steered to the rail. With a clock driver fed by a CML cell the rule fails at ss_cold from step 1 (``miss:design:tid_vgs_off`` in signoff/pending).
 
 ### Faults
 
@@ -309,8 +309,8 @@ The central cells are drawn for the targets below, on the netlist that `signoff 
 | Divide-by-two of two cmllat_x1, tt | at least 450 MHz | 446 MHz, missed (signoff/pending) |
 | The same at ss_cold | at least 350 MHz | 367 MHz |
 | Hardened clock of that divider, ss_cold | at least 54 MHz, the figure of the former cells | 56.6 MHz |
-| Worst static VGS_off over tt, ss and ss_cold | at most -20 mV | -23.7 mV (cmllat_x1 clock pair, ss_cold) |
-| Worst static VGS_off of 30 mismatch samples, ss_cold | at most 0 V | -7.9 mV (cmllat_x1 clock pair), -14.3 mV for cmlbuf_x1 |
+| Worst static VGS_off over tt, ss and ss_cold | at most -20 mV | -23.7 mV (cmllat_x1 clock pair, ss_cold) with the clock driver steered to the rail, and missed at ss_cold with a clock driver fed by a CML cell (signoff/pending) |
+| Worst static VGS_off of 30 mismatch samples, ss_cold | at most 0 V | -7.9 mV (cmllat_x1 clock pair) with the clock driver steered to the rail, and missed with a clock driver fed by a CML cell (signoff/pending), -14.3 mV for cmlbuf_x1 |
 | cmlbuf_x1 area | at most 1148 um² | 1148.3 um² |
 | cmlbuf_x1 supply current, tt | at most 260 uA | 241 uA |
 
