@@ -396,3 +396,43 @@ A review of the plan for spec/tid.json and tools/tid.tcl hunted for faults befor
      - With the dosed cells, the divider's operating point failed at step 0 and ss_cold when ngspice took source stepping at once, as speed_cmllat_x1 does (timestep too small at a gate source of cmlbias).
      - The running divider of the total-dose bench leaves the operating point to gmin stepping, which completes.
      - The study's runs at ss, ss_cold and tt.
+
+Total-dose figures of the locked rows
+-------------------------------------
+
+The locked specification added rows on the highest VGS_off, the bias loop and the running divider under dose. A review of the drafted change to tools/tid.tcl and the static decks, which print vgs_off_max_mv, bias_error_mv and divider_errors, hunted for faults before it landed. It reran copies of finished step decks of cmlbuf_x1 at tt, ss and ss_cold and of cmllat_x1 at ss_cold, and called the figure procedure directly. It did not run the whole study or the latch at tt. E1 to E4 are its findings, and E5 was found while the figures were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - medium
+     - The draft printed the figures with two decimals, so a VGS_off of +0.004 mV printed as 0.00 and met the row of at most 0 mV, and a bias error of 10.004 mV met the 10 mV row.
+     - The figures are printed at full precision.
+     - The test tid-figure-lines, with values just past the bounds.
+   * - E2
+     - low
+     - The figure procedure summed an error count of -1 at one step with 1 at another to 0, took 1.9 errors as 1, and accepted a bias error of 0x10, a divider swing without its error count and a variant named twice, which doubled both counts.
+     - Counts must be whole and not negative, values decimal, and the two divider values come together. The steps are keyed by number, and a variant named twice fails.
+     - The tests tid-judged-refused and tid-bench-variant-twice.
+   * - E3
+     - medium
+     - The draft's second simulation of the bias error read the same two named nodes on the schematic netlists, so it could not catch a wrong node on the extracted netlist, and its bound of more than 10 mV tied it to the present failure.
+     - A test reads the gates of every OTA finger of the extracted cmlbias and compares their mean difference with that of the named nodes. The second simulation only needs a nonzero error.
+     - The tests tid-bias-nodes-extracted (the named nodes agree with the finger gates to the printed digits at tt) and tid-bias-error-second.
+   * - E4
+     - low
+     - A failed divider at ss counted in cmllat_x1_tid_errors before the change and fails no row after it, because the locked row cmllat_x1_tid_running judges ss_cold alone.
+     - Kept as the specification words it. The bench prints divider_errors at every corner that it runs, and doc/tid.md gives the divider at each corner.
+     - doc/tid.md. No failed divider is in the present study.
+   * - E5
+     - medium
+     - At step 4 and tt the static deck of cmlbuf_x1 has two operating points. ngspice's default operating point gives VBN 243.6 mV and VGS_off +2.6 mV, and source stepping (.option gminsteps=0, ten times faster) gives 204.7 mV and -28.5 mV. After a 100 mV dip of VDD the second point moves to the first on the extracted netlist, but holds on the schematic netlists.
+     - The decks keep the default operating point, which is the failing one here, and source stepping was not taken for its CI time. No bench searches every operating point of a step.
+     - Two runs each of the extracted and schematic step-4 decks with the dip, not committed. miss:bench:tid_operating_points in signoff/pending.

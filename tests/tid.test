@@ -20,6 +20,13 @@ namespace eval tid_test {
         return $text
     }
 
+    proc read_file {path} {
+        set fd [open $path]
+        set text [read $fd]
+        close $fd
+        return $text
+    }
+
     # a header as signoff writes it for a command bench: the corner's libraries, temperature and supply
     proc header {corner} {
         variable scratch
@@ -225,22 +232,93 @@ namespace eval tid_test {
             [expr {2 * $ratio > 1.25 || 2 * $ratio < 0.75}] [expr {$ratio / 2 > 1.25 || $ratio / 2 < 0.75}]
     } -result {20.0 1 1 1}
 
+    # On the netlist that signoff extracts with resistance, the nodes named reference and replica_gate
+    # stand for the gates of the OTA pair's fingers, which carry no DC current. The test needs the
+    # netlists of a signoff run, which make test writes before the unit tests.
+    ::test tid-bias-nodes-extracted {the named OTA input nodes of the extracted cmlbias equal its finger gates at DC} -body {
+        variable scratch
+        set netlist [read_file [file join $::root build signoff polder netlists cmlbias.spice]]
+        set gates {reference {} replica_gate {}}
+        foreach line [split $netlist \n] {
+            if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain gate source]
+                    && ([string match ota_tail* $drain] || [string match ota_tail* $source])} {
+                foreach side {reference replica_gate} {
+                    if {$gate eq $side || [string match ${side}__* $gate]} {
+                        dict lappend gates $side $gate
+                    }
+                }
+            }
+        }
+        set probes {}
+        dict for {side nodes} $gates {
+            if {[llength $nodes] < 2} {
+                error "the extracted cmlbias has [llength $nodes] OTA fingers on $side"
+            }
+            foreach node [lsort -unique $nodes] {
+                lappend probes "v(xbias.$node)"
+            }
+        }
+        set deck [join [list "* OTA inputs" ".include [header tt]" $netlist "VDD vdd 0 {vdd}" \
+            "xbias vbn vdd 0 cmlbias" ".control" "op" "print v(xbias.reference) v(xbias.replica_gate)" \
+            {*}[lmap probe $probes {string cat "print " $probe}] ".endc" ".end"] \n]
+        set values [printed [tid::ngspice [file join $scratch bias_nodes] $deck]]
+        set named [expr {[dict get $values v(xbias.reference)] - [dict get $values v(xbias.replica_gate)]}]
+        set means {}
+        dict for {side nodes} $gates {
+            set total 0.0
+            foreach node $nodes {
+                set total [expr {$total + [dict get $values [string tolower "v(xbias.$node)"]]}]
+            }
+            lappend means [expr {$total / [llength $nodes]}]
+        }
+        set fingers [expr {[lindex $means 0] - [lindex $means 1]}]
+        list [expr {abs($named - $fingers) < 1e-6 + 0.01 * abs($fingers)}] [expr {abs($fingers) > 1e-5}]
+    } -result {1 1}
+
+    # A second simulation of the bias error: the static deck of cmlbuf_x1 at step 4 and tt, on the
+    # schematic netlists, against a plain deck of the same circuit that prints the two OTA inputs of
+    # the cmlbias in both input states.
+    ::test tid-bias-error-second {the bias error of a step deck equals the OTA inputs' difference of a second deck within 1%} -body {
+        variable spec
+        variable scratch
+        set cells [join [list [read_file [file join $::root cells cmlbias.cdl]] \
+            [read_file [file join $::root cells cmlbuf_x1.cdl]]] \n]
+        set template [string map {@dut@ cmlbuf_x1 @inner@ {}} \
+            [read_file [file join $::root benches tid static_cmlbuf_x1.sp]]]
+        set header [header tt]
+        set step [tid::step $spec 4]
+        set offsets [dict get [tid::offsets $header "$cells\n$template" $spec [file join $scratch bias_sweeps]] 4]
+        set deck [tid::step_deck cmlbuf_x1 $header $cells $template $spec $step gate $offsets 1.2]
+        set figure [dict get [tid::step_values static [tid::ngspice [file join $scratch bias_step] $deck]] \
+            step_bias_error_mv]
+        set plain [string range $deck 0 [string first "\n.control" $deck]]
+        append plain [join [list ".control" "op" "let one = v(xbias.reference) - v(xbias.replica_gate)" "print one" \
+            "alter va dc = -0.8" "alter va_n dc = 0" "op" "let two = v(xbias.reference) - v(xbias.replica_gate)" \
+            "print two" ".endc" ".end"] \n]
+        set values [printed [tid::ngspice [file join $scratch bias_plain] $plain]]
+        set second [expr {1000 * max(abs([dict get $values one]), abs([dict get $values two]))}]
+        list [expr {$figure > 0.01}] [expr {abs($figure - $second) < 0.01 * $second}] \
+            [expr {abs(2 * $figure - $second) < 0.01 * $second}] [expr {abs($figure - 2 * $second) < 0.01 * $second}]
+    } -result {1 1 0 0}
+
     # the study's report
     ::test tid-step-lines {the step lines of a bench log give each variant's figures, the divider's where it ran} -body {
         set rows [tid::step_lines [read_case tid_log.txt]]
         list [llength $rows] [lindex $rows 1 0] [lindex $rows 1 1] [dict get [lindex $rows 1 2] divider_errors] \
-            [dict get [lindex $rows 1 2] swing] [dict exists [lindex $rows 2 2] clock]
-    } -result {3 gate 1 1 596.1 0}
+            [dict get [lindex $rows 1 2] swing] [dict get [lindex $rows 1 2] bias_error] \
+            [dict exists [lindex $rows 2 2] clock]
+    } -result {3 gate 1 1 596.1 0.87 0}
 
-    ::test tid-step-lines-refused {a step line without the tail or with a garbled number fails} -body {
+    ::test tid-step-lines-refused {a step line without the tail or the bias error, or with a garbled number, fails} -body {
         set messages {}
-        foreach name {tid_log_short.txt tid_log_garbled.txt} {
+        foreach name {tid_log_short.txt tid_log_no_bias.txt tid_log_garbled.txt} {
             catch {tid::step_lines [read_case $name]} message
             lappend messages $message
         }
         join $messages \n
     } -result {tid: the line 'step 0 gate: swing 703.6 mV, VGS_off -23.7 mV, errors 0, VBN 391.7 mV' gives no tail
-tid: '7O3.6' in 'step 0 gate: swing 7O3.6 mV, VGS_off -23.7 mV, errors 0, VBN 391.7 mV, tail 189.8 uA' is not a number}
+tid: the line 'step 0 gate: swing 703.6 mV, VGS_off -23.7 mV, errors 0, VBN 391.7 mV, tail 189.8 uA' gives no bias_error
+tid: '7O3.6' in 'step 0 gate: swing 7O3.6 mV, VGS_off -23.7 mV, errors 0, VBN 391.7 mV, tail 189.8 uA, bias error 0.41 mV' is not a number}
 
     ::test tid-report-missing {a study folder without a bench's log fails} -body {
         variable scratch
@@ -269,7 +347,7 @@ tid: '7O3.6' in 'step 0 gate: swing 7O3.6 mV, VGS_off -23.7 mV, errors 0, VBN 39
 
     # what a step deck prints
     ::test tid-step-values {a step deck's figures are read once each, and a missing, repeated or garbled one fails} -body {
-        set good "step_swing_mv = 600.5\nstep_vgs_off_mv = -20\nstep_errors = 0\nstep_vbn_mv = 390\nstep_tail_ua = 190"
+        set good "step_swing_mv = 600.5\nstep_vgs_off_mv = -20\nstep_errors = 0\nstep_vbn_mv = 390\nstep_tail_ua = 190\nstep_bias_error_mv = 0.4"
         set values [tid::step_values static $good]
         set messages [list [dict get $values step_swing_mv]]
         foreach text [list [string map {"step_tail_ua = 190" ""} $good] "$good\nstep_errors = 1" \
@@ -283,6 +361,95 @@ tid: the step deck printed no step_tail_ua
 tid: the step deck printed step_errors twice
 tid: the step deck printed step_swing_mv as 'nan'
 tid: the step deck printed no step_divider_errors}
+
+    # the figures of the judged element
+    proc judged_step {swing vgs_off bias errors args} {
+        dict create step_swing_mv $swing step_vgs_off_mv $vgs_off step_errors $errors step_vbn_mv 390 \
+            step_tail_ua 190 step_bias_error_mv $bias {*}$args
+    }
+
+    ::test tid-judged-figures {the least swing, the highest VGS_off and bias error, in either order, and the summed errors} -body {
+        set first [judged_step 600.5 -20.0 0.4 0]
+        set second [judged_step 480.2 1.5 12.3 2]
+        list [tid::judged_figures [dict create 0 $first 1 $second]] [tid::judged_figures [dict create 0 $second 1 $first]]
+    } -result {{swing_min_mv 480.2 vgs_off_max_mv 1.5 bias_error_mv 12.3 logic_errors 2} {swing_min_mv 480.2 vgs_off_max_mv 1.5 bias_error_mv 12.3 logic_errors 2}}
+
+    ::test tid-judged-figures-opposed {where the least swing and the highest VGS_off lie at different steps, each is found} -body {
+        set first [judged_step 480.2 -20.0 10.1 0]
+        set second [judged_step 600.5 -0.1 9.9 0]
+        list [tid::judged_figures [dict create 0 $first 1 $second]] [tid::judged_figures [dict create 0 $second 1 $first]]
+    } -result {{swing_min_mv 480.2 vgs_off_max_mv -0.1 bias_error_mv 10.1 logic_errors 0} {swing_min_mv 480.2 vgs_off_max_mv -0.1 bias_error_mv 10.1 logic_errors 0}}
+
+    ::test tid-judged-divider {divider_errors counts the steps at which the divider failed, apart from the static errors} -body {
+        set steps [dict create \
+            0 [judged_step 600 -20 0.4 1 step_divider_swing_mv 700 step_divider_errors 0] \
+            1 [judged_step 590 -19 0.5 0 step_divider_swing_mv 440 step_divider_errors 1] \
+            2 [judged_step 580 -18 0.6 0 step_divider_swing_mv 430 step_divider_errors 1]]
+        set figures [tid::judged_figures $steps]
+        list [dict get $figures logic_errors] [dict get $figures divider_errors] \
+            [dict exists [tid::judged_figures [dict filter $steps key 0]] divider_errors] \
+            [dict exists [tid::judged_figures [dict create 0 [judged_step 600 -20 0.4 0]]] divider_errors]
+    } -result {1 2 1 0}
+
+    ::test tid-judged-refused {no step, a missing, garbled or non-count value, or a divider at some steps only, fails} -body {
+        set inputs [list {} \
+            [dict create 0 [dict remove [judged_step 600 -20 0.4 0] step_bias_error_mv]] \
+            [dict create 0 [judged_step 600 -20 0x10 0]] \
+            [dict create 0 [judged_step 600 -20 0.4 -1] 1 [judged_step 600 -20 0.4 1]] \
+            [dict create 0 [judged_step 600 -20 0.4 1.9]] \
+            [dict create 0 [judged_step 600 -20 0.4 0 step_divider_swing_mv 700]] \
+            [dict create 0 [judged_step 600 -20 0.4 0 step_divider_swing_mv 700 step_divider_errors 0.4]] \
+            [dict create 0 [judged_step 600 -20 0.4 0 step_divider_swing_mv 700 step_divider_errors 0] \
+                1 [judged_step 590 -19 0.5 0]]]
+        set messages {}
+        foreach steps $inputs {
+            catch {tid::judged_figures $steps} message
+            lappend messages $message
+        }
+        join $messages \n
+    } -result {tid: no step to judge
+tid: step 0 has no step_bias_error_mv
+tid: step 0 gives step_bias_error_mv as '0x10'
+tid: step 0 gives step_errors as -1, not a count
+tid: step 0 gives step_errors as 1.9, not a count
+tid: step 0 has no step_divider_errors
+tid: step 0 gives step_divider_errors as 0.4, not a count
+tid: the divider ran at some steps and not at others}
+
+    ::test tid-figure-lines {figures just past their bounds print past them, and a garbled figure fails} -body {
+        set text [tid::figure_lines {vgs_off_max_mv 0.004 bias_error_mv 10.004 swing_min_mv 449.996 logic_errors 0}]
+        catch {tid::figure_lines {vgs_off_max_mv 0.0O4}} message
+        list $text $message
+    } -result {{vgs_off_max_mv = 0.004
+bias_error_mv = 10.004
+swing_min_mv = 449.996
+logic_errors = 0} {tid: the figure vgs_off_max_mv is '0.0O4'}}
+
+    ::test tid-study-outcome {a study goes on to its report after missed rows, and stops on any other failure} -body {
+        set missed {{row bias_tid_error, missed: 113.19 mV (at most 10) at ss; 3 values from 61.58 to 113.19, 3 outside}}
+        set messages {}
+        foreach {code lines} [list 0 {} 1 $missed 1 {{tid_cmlbuf_x1 ss: swing_min_mv=564.62}} 2 $missed 1 {}] {
+            lappend messages [expr {[catch {tid::study_outcome {signoff sim} $code $lines} message] ? $message : "report"}]
+        }
+        join $messages \n
+    } -result {report
+report
+tid: signoff sim failed with exit code 1
+tid: signoff sim failed with exit code 2
+tid: signoff sim failed with exit code 1}
+
+    ::test tid-bench-variant-twice {a variant named twice fails before any run} -body {
+        set saved [array get ::env SIGNOFF_*]
+        foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
+            set ::env($name) nokit
+        }
+        catch {tid::bench cmlbuf_x1 {gate gate}} message
+        foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
+            unset ::env($name)
+        }
+        array set ::env $saved
+        set message
+    } -result {tid: the variants gate gate name one twice}
 
     ::test tid-bench-outside-signoff {the bench refuses to run without the variables that signoff sets} -body {
         set saved [array get ::env SIGNOFF_*]

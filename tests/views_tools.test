@@ -259,6 +259,23 @@ module cmlbuf_x1 (A, A_N, Y, Y_N, VBN, VDD, VSS);
 endmodule
 }
 
+    ::test views-significant {three significant figures on either side of each rounding edge, of any size and sign} -body {
+        lmap value {1334.99 1335.0 1331.46 906.429 99.949 99.95 0.012345 -1331.46 0 244.847 999.6} {
+            measured::significant $value 3
+        }
+    } -result {1330 1340 1330 906 99.9 100 0.0123 -1330 0 245 1000}
+
+    ::test views-significant-refused {a garbled value or count of figures fails} -body {
+        set messages {}
+        foreach {value count} {13x1 3 1331 0 nan 3} {
+            catch {measured::significant $value $count} message
+            lappend messages $message
+        }
+        join $messages \n
+    } -result {'13x1' to '3' significant figures
+'1331' to '0' significant figures
+'nan' to '3' significant figures}
+
     ::test views-datasheet-text {the datasheet writer on the case tables} -body {
         datasheet::page cmlbuf_x1 [cases] {42.720 26.880} $views_tools_test::run $views_tools_test::conditions \
             "tools/datasheet.tcl from tests/cases"
@@ -275,34 +292,34 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | --- | --- | --- | --- | --- |
 | Output swing, single-ended | 713 | 678 | 707 | mV |
 | VGS_off margin | 59 | 51 | 0 | mV |
-| Supply current | 227.3 | 191.4 | 204.3 | uA |
+| Supply current | 227 | 191 | 204 | uA |
 | Highest data rate, at least | - | - | 191 | Mb/s |
 | Hardened data rate, at least | - | - | 158 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four, given to three significant figures. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
 
 ## Delay
 
-Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps, to three significant figures, from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
 | A to Y | rise | 1 | 640 | 711 | 679 |
 | A to Y | fall | 1 | 634 | 707 | 682 |
-| A to Y | rise | 4 | 1564 | 1702 | 1633 |
-| A to Y | fall | 4 | 1487 | 1498 | 1562 |
+| A to Y | rise | 4 | 1560 | 1700 | 1630 |
+| A to Y | fall | 4 | 1490 | 1500 | 1560 |
 | A to Y_N | rise | 1 | 634 | 707 | 682 |
 | A to Y_N | fall | 1 | 640 | 711 | 679 |
-| A to Y_N | rise | 4 | 1487 | 1498 | 1562 |
-| A to Y_N | fall | 4 | 1564 | 1702 | 1633 |
+| A to Y_N | rise | 4 | 1490 | 1500 | 1560 |
+| A to Y_N | fall | 4 | 1560 | 1700 | 1630 |
 | A_N to Y | rise | 1 | 640 | 711 | 679 |
 | A_N to Y | fall | 1 | 634 | 707 | 682 |
-| A_N to Y | rise | 4 | 1564 | 1702 | 1633 |
-| A_N to Y | fall | 4 | 1487 | 1498 | 1562 |
+| A_N to Y | rise | 4 | 1560 | 1700 | 1630 |
+| A_N to Y | fall | 4 | 1490 | 1500 | 1560 |
 | A_N to Y_N | rise | 1 | 634 | 707 | 682 |
 | A_N to Y_N | fall | 1 | 640 | 711 | 679 |
-| A_N to Y_N | rise | 4 | 1487 | 1498 | 1562 |
-| A_N to Y_N | fall | 4 | 1564 | 1702 | 1633 |
+| A_N to Y_N | rise | 4 | 1490 | 1500 | 1560 |
+| A_N to Y_N | fall | 4 | 1560 | 1700 | 1630 |
 
 ## Measurement
 
@@ -367,30 +384,30 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | --- | --- | --- | --- | --- |
 | Output swing, single-ended | 702 | 668 | 695 | mV |
 | VGS_off margin | 41 | 34 | 13 | mV |
-| Supply current | 231.6 | 194.1 | 207.9 | uA |
+| Supply current | 232 | 194 | 208 | uA |
 | Highest toggle clock, at least | 375 | 325 | 350 | MHz |
 | Hardened toggle clock, at least | - | - | 55 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.6% and 3.3%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four, given to three significant figures. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.6% and 3.3%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
 
 ## Delay
 
-Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps, to three significant figures, to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| D to Q | rise | 4 | 1613 | 1751 | 1703 |
-| D to Q | fall | 4 | 1540 | 1583 | 1655 |
-| D to Q_N | rise | 4 | 1540 | 1583 | 1655 |
-| D to Q_N | fall | 4 | 1613 | 1751 | 1703 |
-| D_N to Q | rise | 4 | 1613 | 1751 | 1703 |
-| D_N to Q | fall | 4 | 1540 | 1583 | 1655 |
-| D_N to Q_N | rise | 4 | 1540 | 1583 | 1655 |
-| D_N to Q_N | fall | 4 | 1613 | 1751 | 1703 |
-| CK to Q | rise | 4 | 1388 | 1466 | 1503 |
-| CK to Q | fall | 4 | 1302 | 1421 | 1398 |
-| CK to Q_N | rise | 4 | 1302 | 1421 | 1398 |
-| CK to Q_N | fall | 4 | 1388 | 1466 | 1503 |
+| D to Q | rise | 4 | 1610 | 1750 | 1700 |
+| D to Q | fall | 4 | 1540 | 1580 | 1660 |
+| D to Q_N | rise | 4 | 1540 | 1580 | 1660 |
+| D to Q_N | fall | 4 | 1610 | 1750 | 1700 |
+| D_N to Q | rise | 4 | 1610 | 1750 | 1700 |
+| D_N to Q | fall | 4 | 1540 | 1580 | 1660 |
+| D_N to Q_N | rise | 4 | 1540 | 1580 | 1660 |
+| D_N to Q_N | fall | 4 | 1610 | 1750 | 1700 |
+| CK to Q | rise | 4 | 1390 | 1470 | 1500 |
+| CK to Q | fall | 4 | 1300 | 1420 | 1400 |
+| CK to Q_N | rise | 4 | 1300 | 1420 | 1400 |
+| CK to Q_N | fall | 4 | 1390 | 1470 | 1500 |
 
 ## Measurement
 

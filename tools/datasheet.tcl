@@ -138,7 +138,7 @@ namespace eval datasheet {
         set figures [list \
             "Output swing, single-ended" [dict get $facts swing] 1 0 mV \
             "VGS_off margin" [dict get $facts vgs_off] -1 0 mV \
-            "Supply current" [list $speed current_ua] 1 1 uA]
+            "Supply current" [list $speed current_ua] 1 s3 uA]
         if {[dict exists $facts rate]} {
             lappend figures "Highest data rate, at least" [dict get $facts rate] 1000 0 Mb/s
             lappend figures "Hardened data rate, at least" [dict get $facts hardened_rate] 1000 0 Mb/s
@@ -156,7 +156,12 @@ namespace eval datasheet {
                     continue
                 }
                 set value [measured::value [dict get $tables $corner] {*}$figure]
-                lappend row [measured::round [expr {$scale * $value}] $digits]
+                # s3 is three significant figures, as for the transient figures
+                if {$digits eq "s3"} {
+                    lappend row [measured::significant [expr {$scale * $value}] 3]
+                } else {
+                    lappend row [measured::round [expr {$scale * $value}] $digits]
+                }
             }
             lappend row $unit
             lappend lines [table_row $row]
@@ -172,7 +177,7 @@ namespace eval datasheet {
                 "The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the\
                  same states." \
                 "The supply current is the mean current into the latch's own VDD while it tracks and holds\
-                 both values, with a fanout of four." \
+                 both values, with a fanout of four, given to three significant figures." \
                 "The toggle clock is the highest clock at which two latches, clocked in antiphase through a\
                  $driver each from a clock that another $driver shapes, still divide by two with both\
                  outputs swinging 450 mV." \
@@ -193,7 +198,7 @@ namespace eval datasheet {
                 "The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in\
                  either input state." \
                 "The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with\
-                 a fanout of four." \
+                 a fanout of four, given to three significant figures." \
                 "The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the\
                  lowest high level of each output still stands 450 mV above its highest low level at the\
                  centre of every bit." \
@@ -219,8 +224,8 @@ namespace eval datasheet {
         lappend lines "## Delay" ""
         if {$latch} {
             set sentences [list \
-                "Delays are given in ps to the crossing of the output pair, with [join $counts { or }]\
-                 $load inputs as the load." \
+                "Delays are given in ps, to three significant figures, to the crossing of the output pair,\
+                 with [join $counts { or }] $load inputs as the load." \
                 "$data to $stored is taken in track, while $enable is high, from the crossing of the data pair." \
                 "$enable to $stored is taken from the rising crossing of the clock pair, with $data set up\
                  before it." \
@@ -229,8 +234,8 @@ namespace eval datasheet {
                 "A driver with a larger fanout gives longer delays."]
         } else {
             set sentences [list \
-                "Delays are given in ps from the crossing of the input pair to the crossing of the output\
-                 pair, with [join $counts { or }] $load inputs as the load." \
+                "Delays are given in ps, to three significant figures, from the crossing of the input pair\
+                 to the crossing of the output pair, with [join $counts { or }] $load inputs as the load." \
                 "The $driver that drives the input pair has the same fanout, as in a chain of equal stages."]
         }
         lappend sentences "An output pair switches as one, so each rising output has its complement falling at\
@@ -246,7 +251,7 @@ namespace eval datasheet {
                     set row [list "$from to $to" $edge $fanout]
                     set figure [measured::arc_figure $facts $to $edge $fanout $prefix]
                     foreach corner $corners {
-                        lappend row [measured::round [measured::value [dict get $tables $corner] $speed $figure] 0]
+                        lappend row [measured::significant [measured::value [dict get $tables $corner] $speed $figure] 3]
                     }
                     lappend lines [table_row $row]
                 }

@@ -216,6 +216,31 @@ namespace eval measured {
         return $arcs
     }
 
+    # value rounded to a count of significant figures for print, with no exponent
+    proc significant {value count} {
+        if {![is_number $value] || ![string is integer -strict $count] || $count < 1} {
+            error "'$value' to '$count' significant figures"
+        }
+        if {$value == 0} {
+            return 0
+        }
+        set exponent [expr {int(floor(log10(abs($value))))}]
+        # a value that rounds up to the next power of ten, such as 99.96, loses a digit
+        if {abs([to_digits $value [expr {$count - 1 - $exponent}]]) >= 10.0 ** ($exponent + 1)} {
+            incr exponent
+        }
+        to_digits $value [expr {$count - 1 - $exponent}]
+    }
+
+    # value rounded to a number of decimals, or to tens, hundreds and so on where it is negative
+    proc to_digits {value digits} {
+        if {$digits >= 0} {
+            return [round $value $digits]
+        }
+        set scale [expr {10 ** (-$digits)}]
+        round [expr {$scale * round($value / $scale)}] 0
+    }
+
     # value rounded for print, never as -0
     proc round {value digits} {
         set text [format %.${digits}f $value]

@@ -388,7 +388,7 @@ namespace eval tid {
 
     # the figures that each kind of step deck prints, each exactly once
     variable step_figures {
-        static {step_swing_mv step_vgs_off_mv step_errors step_vbn_mv step_tail_ua}
+        static {step_swing_mv step_vgs_off_mv step_errors step_vbn_mv step_tail_ua step_bias_error_mv}
         divider {step_divider_swing_mv step_divider_errors}
     }
 
@@ -476,11 +476,76 @@ namespace eval tid {
         return $by_step
     }
 
+    # The figures of the judged element from the values of its steps, a dict from step number to
+    # what the step decks printed: swing_min_mv, the least static swing, vgs_off_max_mv, the highest
+    # VGS_off, bias_error_mv, the largest difference of the cmlbias OTA inputs, logic_errors, the
+    # wrong static outputs, and, where the divider ran, divider_errors, the steps at which it failed
+    # to divide with 450 mV.
+    proc judged_figures {steps} {
+        variable step_figures
+        if {[dict size $steps] == 0} {
+            error "tid: no step to judge"
+        }
+        set divided 0
+        dict for {number values} $steps {
+            set names [dict get $step_figures static]
+            if {[dict exists $values step_divider_swing_mv] || [dict exists $values step_divider_errors]} {
+                lappend names {*}[dict get $step_figures divider]
+                incr divided
+            }
+            foreach name $names {
+                if {![dict exists $values $name]} {
+                    error "tid: step $number has no $name"
+                }
+                set value [dict get $values $name]
+                if {![is_number $value]} {
+                    error "tid: step $number gives $name as '$value'"
+                }
+                if {[string match *_errors $name] && ($value < 0 || $value != int($value))} {
+                    error "tid: step $number gives $name as $value, not a count"
+                }
+            }
+        }
+        if {$divided != 0 && $divided != [dict size $steps]} {
+            error "tid: the divider ran at some steps and not at others"
+        }
+        set all [dict values $steps]
+        set figures [dict create \
+            swing_min_mv [tcl::mathfunc::min {*}[lmap values $all {dict get $values step_swing_mv}]] \
+            vgs_off_max_mv [tcl::mathfunc::max {*}[lmap values $all {dict get $values step_vgs_off_mv}]] \
+            bias_error_mv [tcl::mathfunc::max {*}[lmap values $all {dict get $values step_bias_error_mv}]]]
+        set errors 0
+        set failed 0
+        foreach values $all {
+            incr errors [expr {int([dict get $values step_errors])}]
+            if {$divided && [dict get $values step_divider_errors] > 0} {
+                incr failed
+            }
+        }
+        dict set figures logic_errors $errors
+        if {$divided} {
+            dict set figures divider_errors $failed
+        }
+        return $figures
+    }
+
+    # the figures as signoff reads them, at full precision so that no figure just past a bound is
+    # rounded onto it
+    proc figure_lines {figures} {
+        set lines {}
+        dict for {name value} $figures {
+            if {![is_number $value]} {
+                error "tid: the figure $name is '$value'"
+            }
+            lappend lines "$name = [expr {[string is integer -strict $value] ? $value : double($value)}]"
+        }
+        join $lines \n
+    }
+
     # The total-dose bench of a cell at the corner of a signoff run: every step with each variant,
     # on the cells of $SIGNOFF_NETLIST, in static states and, for cmllat_x1, in a running divider at
     # the hardened clock of its datasheet. Prints a line for each step and variant, and the figures
-    # of the gate-controlled element: swing_min_mv, the least static swing, and logic_errors, the
-    # wrong static outputs and the steps at which the divider failed to divide with 450 mV.
+    # of judged_figures for the gate-controlled element.
     proc bench {cell variants} {
         variable root
         foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
@@ -492,6 +557,9 @@ namespace eval tid {
             if {$variant ni {gate resistor}} {
                 error "tid: variant $variant is neither gate nor resistor"
             }
+        }
+        if {[llength [lsort -unique $variants]] != [llength $variants]} {
+            error "tid: the variants $variants name one twice"
         }
         set spec [steps [file join $root spec tid.json]]
         set cells [read_file $::env(SIGNOFF_NETLIST)]
@@ -511,8 +579,7 @@ namespace eval tid {
         set folder $::env(SIGNOFF_DIR)
 
         set offsets [offsets $header "$cells\n[join [dict values $templates] \n]" $spec $folder]
-        set swing {}
-        set errors 0
+        set judged {}
         foreach variant $variants {
             foreach step [dict get $spec steps] {
                 set number [dict get $step step]
@@ -526,27 +593,22 @@ namespace eval tid {
                     set values [dict merge $values \
                         [step_values $kind [ngspice [file join $folder step_${number}_${variant}_$kind] $deck]]]
                 }
-                set line [format "step %d %s: swing %.1f mV, VGS_off %.1f mV, errors %d, VBN %.1f mV, tail %.1f uA" \
+                set line [format "step %d %s: swing %.1f mV, VGS_off %.1f mV, errors %d, VBN %.1f mV, tail %.1f uA, bias error %.2f mV" \
                     $number $variant [dict get $values step_swing_mv] [dict get $values step_vgs_off_mv] \
                     [expr {int([dict get $values step_errors])}] [dict get $values step_vbn_mv] \
-                    [dict get $values step_tail_ua]]
+                    [dict get $values step_tail_ua] [dict get $values step_bias_error_mv]]
                 if {[dict exists $values step_divider_errors]} {
                     append line [format ", divider at %.1f MHz: swing %.1f mV, errors %d" [expr {1e-6 * $clock}] \
                         [dict get $values step_divider_swing_mv] [expr {int([dict get $values step_divider_errors])}]]
                 }
                 puts $line
                 if {$variant eq "gate"} {
-                    lappend swing [dict get $values step_swing_mv]
-                    incr errors [expr {int([dict get $values step_errors])}]
-                    if {[dict exists $values step_divider_errors]} {
-                        incr errors [expr {int([dict get $values step_divider_errors])}]
-                    }
+                    dict set judged $number $values
                 }
             }
         }
-        if {[llength $swing] > 0} {
-            puts "swing_min_mv = [format %.2f [tcl::mathfunc::min {*}$swing]]"
-            puts "logic_errors = $errors"
+        if {[dict size $judged] > 0} {
+            puts [figure_lines [judged_figures $judged]]
         }
     }
 
@@ -568,6 +630,7 @@ namespace eval tid {
                 {errors (\d+), VBN} errors
                 {VBN (\S+) mV} vbn
                 {tail (\S+) uA} tail
+                {bias error (\S+) mV} bias_error
                 {divider at (\S+) MHz} clock
                 {divider at \S+ MHz: swing (\S+) mV} divider_swing
                 {divider at \S+ MHz: swing \S+ mV, errors (\d+)} divider_errors
@@ -579,7 +642,7 @@ namespace eval tid {
                     dict set figures $key $value
                 }
             }
-            foreach key {swing vgs_off errors vbn tail} {
+            foreach key {swing vgs_off errors vbn tail bias_error} {
                 if {![dict exists $figures $key]} {
                     error "tid: the line '$line' gives no $key"
                 }
@@ -638,8 +701,10 @@ namespace eval tid {
             "The cmlbias, the drivers and the loads of each run are at the same step as the cell under test." \
             "Swing and VGS_off are those of dc_CELL, and errors counts wrong outputs over the static states." \
             "VBN is the bias, and the tail current is read in a copy of the tail at the same step." \
+            "The bias error is the largest difference of the two inputs of the cmlbias OTA over the static states, which stays small while the bias loop regulates." \
+            "The drivers' inputs are steered by ideal sources at VDD and VDD - 0.8 V, as in dc_CELL, and a clock driver fed by another CML cell leaves the clock pair of cmllat_x1 a smaller margin." \
             "The latch also runs as a divide-by-two at the hardened clock that its datasheet states, which must divide with a swing of 450 mV." \
-            "The rows CELL_tid_swing and CELL_tid_errors judge the gate-controlled element at ss and ss_cold. tt is reported only." \
+            "The rows CELL_tid_swing and CELL_tid_errors judge the gate-controlled element at ss and ss_cold, CELL_tid_vgs_off and bias_tid_error at every corner, and cmllat_x1_tid_running the divider at ss_cold." \
             "The _ng twins are the same circuits without guard rings, so figures equal to their guarded cells' are the expected result. The largest differences are given below."] " "] ""
         lappend lines "| Step | NMOS dVth | PMOS dVth | Leakage per NMOS edge |" "| --- | --- | --- | --- |"
         foreach step [dict get $spec steps] {
@@ -696,8 +761,8 @@ namespace eval tid {
             foreach corner $study_corners {
                 set rows [dict get $logs $cell $corner]
                 set divider [expr {[dict exists [lindex $rows 0 2] clock]}]
-                set header "| Element | Step | Swing (mV) | VGS_off (mV) | Errors | VBN (mV) | Tail (uA) |"
-                set rule "| --- | --- | --- | --- | --- | --- | --- |"
+                set header "| Element | Step | Swing (mV) | VGS_off (mV) | Errors | VBN (mV) | Tail (uA) | Bias error (mV) |"
+                set rule "| --- | --- | --- | --- | --- | --- | --- | --- |"
                 if {$divider} {
                     set clock [dict get [lindex $rows 0 2] clock]
                     append header [format " Divider at %g MHz, swing (mV) | Divider errors |" $clock]
@@ -708,7 +773,8 @@ namespace eval tid {
                     lassign $row variant number figures
                     set cells [list $variant $number [format %.1f [dict get $figures swing]] \
                         [format %.1f [dict get $figures vgs_off]] [format %d [expr {int([dict get $figures errors])}]] \
-                        [format %.1f [dict get $figures vbn]] [format %.1f [dict get $figures tail]]]
+                        [format %.1f [dict get $figures vbn]] [format %.1f [dict get $figures tail]] \
+                        [format %.2f [dict get $figures bias_error]]]
                     if {$divider} {
                         if {[dict exists $figures divider_swing]} {
                             lappend cells [format %.1f [dict get $figures divider_swing]] \
@@ -751,15 +817,33 @@ namespace eval tid {
         set here [pwd]
         cd $root
         try {
-            set status [catch {exec env TID_VARIANTS=gate\ resistor {*}$command -j $jobs --out [file join build tid] \
-                >@ stdout 2>@ stderr}]
+            set pipe [open "|[list env TID_VARIANTS=gate\ resistor {*}$command -j $jobs --out [file join build tid] 2>@1]"]
+            set lines {}
+            while {[gets $pipe line] >= 0} {
+                puts $line
+                lappend lines $line
+            }
+            set code 0
+            if {[catch {close $pipe} problem options]} {
+                set code [lindex [dict get $options -errorcode] end]
+            }
         } finally {
             cd $here
         }
-        if {$status} {
-            error "tid: [join $command] failed"
-        }
+        study_outcome $command $code $lines
         write_report
+    }
+
+    # A study whose signoff sim exits 1 only because rows are missed still gets its report, which
+    # fails on any missing or incomplete log. Any other failure stops the study.
+    proc study_outcome {command code lines} {
+        if {$code == 0} {
+            return
+        }
+        if {$code == 1 && [lsearch -regexp $lines {^row \S+, missed: }] >= 0} {
+            return
+        }
+        error "tid: [join $command] failed with exit code $code"
     }
 
     proc main {arguments} {

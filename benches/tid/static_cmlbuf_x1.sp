@@ -25,6 +25,7 @@ let y_n_low = 0
 let swing = 0
 let vbn_mv = 0
 let tail_ua = 0
+let bias_error = 0
 
 * A high, then A low
 foreach state 1 2
@@ -37,6 +38,9 @@ foreach state 1 2
   * off side of each pair
   let vgs_off = max(vgs_off, min(v(a), v(a_n)) - v(xdut.@inner@tail))
   let vgs_off = max(vgs_off, min(v(y), v(y_n)) - v(xload.tail))
+
+  * the two inputs of the cmlbias OTA, which the bias loop holds equal
+  let bias_error = max(bias_error, abs(v(xbias.reference) - v(xbias.replica_gate)))
 
   * Y follows A, and so does Z
   if $state = 1
@@ -61,5 +65,7 @@ echo step_swing_mv = $&swing_mv
 echo step_vgs_off_mv = $&vgs_off_mv
 echo step_errors = $&errors
 echo step_vbn_mv = $&vbn_mv
+let bias_error_mv = 1000 * bias_error
 echo step_tail_ua = $&tail_ua
+echo step_bias_error_mv = $&bias_error_mv
 .endc

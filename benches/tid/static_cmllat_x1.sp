@@ -32,6 +32,7 @@ let q_high = 10
 let q_low = -10
 let q_n_high = 10
 let q_n_low = -10
+let bias_error = 0
 
 * Each state is read 39 ns after its last edge, as in dc_cmllat_x1: track and hold with Q high,
 * then track and hold with Q low.
@@ -47,6 +48,7 @@ foreach point 390 790 1190 1590 1990 2390
   let vgs_off_hold = min(q_at, q_n_at) - v(xdut.@inner@t_hold)[$point]
   let vgs_off_load = min(q_at, q_n_at) - v(xload.tail)[$point]
   let vgs_off = max(vgs_off, max(max(vgs_off_clock, vgs_off_sample), max(vgs_off_hold, vgs_off_load)))
+  let bias_error = max(bias_error, abs(v(xbias.reference)[$point] - v(xbias.replica_gate)[$point]))
   if state <= 3
     if (q_at <= q_n_at) | (z_at <= z_n_at)
       let errors = errors + 1
@@ -70,5 +72,7 @@ echo step_swing_mv = $&swing_mv
 echo step_vgs_off_mv = $&vgs_off_mv
 echo step_errors = $&errors
 echo step_vbn_mv = $&vbn_mv
+let bias_error_mv = 1000 * bias_error
 echo step_tail_ua = $&tail_ua
+echo step_bias_error_mv = $&bias_error_mv
 .endc

@@ -11,34 +11,34 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | --- | --- | --- | --- | --- |
 | Output swing, single-ended | 715 | 677 | 710 | mV |
 | VGS_off margin | 48 | 40 | 34 | mV |
-| Supply current | 241.2 | 202.8 | 215.8 | uA |
+| Supply current | 241 | 203 | 216 | uA |
 | Highest data rate, at least | - | - | 170 | Mb/s |
 | Hardened data rate, at least | - | - | 99 | Mb/s |
 
-The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
+The swing is the smaller of the two outputs' swings between the static input states. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in either input state. The supply current is the mean current into VDD over one period of a 62.5 MHz clock, with a fanout of four, given to three significant figures. The highest data rate is that of a PRBS-7 pattern at which, with a fanout of four, the lowest high level of each output still stands 450 mV above its highest low level at the centre of every bit. The hardened data rate is the highest rate of a PRBS-7 pattern at which every pair of a chain of four cmlbuf_x1 and of the cmlbuf_x1 after it, each with a fanout of four, has VGS_off at or below 0 V by the end of every bit. Above it the rule does not hold at the end of every bit, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the rate, to 1.6% and 3.3%, and each states the highest rate that passed. The hardened data rate is a nominal figure, because the kit's mismatch models are not applied to it. Both rates are measured at ss_cold only.
 
 ## Delay
 
-Delays are given in ps from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps, to three significant figures, from the crossing of the input pair to the crossing of the output pair, with one or four cmlbuf_x1 inputs as the load. The cmlbuf_x1 that drives the input pair has the same fanout, as in a chain of equal stages. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
 | A to Y | rise | 1 | 275 | 313 | 310 |
 | A to Y | fall | 1 | 275 | 312 | 310 |
-| A to Y | rise | 4 | 906 | 995 | 1038 |
+| A to Y | rise | 4 | 906 | 995 | 1040 |
 | A to Y | fall | 4 | 906 | 994 | 1040 |
 | A to Y_N | rise | 1 | 275 | 312 | 310 |
 | A to Y_N | fall | 1 | 275 | 313 | 310 |
 | A to Y_N | rise | 4 | 906 | 994 | 1040 |
-| A to Y_N | fall | 4 | 906 | 995 | 1038 |
+| A to Y_N | fall | 4 | 906 | 995 | 1040 |
 | A_N to Y | rise | 1 | 275 | 313 | 310 |
 | A_N to Y | fall | 1 | 275 | 312 | 310 |
-| A_N to Y | rise | 4 | 906 | 995 | 1038 |
+| A_N to Y | rise | 4 | 906 | 995 | 1040 |
 | A_N to Y | fall | 4 | 906 | 994 | 1040 |
 | A_N to Y_N | rise | 1 | 275 | 312 | 310 |
 | A_N to Y_N | fall | 1 | 275 | 313 | 310 |
 | A_N to Y_N | rise | 4 | 906 | 994 | 1040 |
-| A_N to Y_N | fall | 4 | 906 | 995 | 1038 |
+| A_N to Y_N | fall | 4 | 906 | 995 | 1040 |
 
 ## Measurement
 

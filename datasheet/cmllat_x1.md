@@ -11,30 +11,30 @@ The figures were measured on the extracted netlist, with a cmlbias on VBN and a 
 | --- | --- | --- | --- | --- |
 | Output swing, single-ended | 711 | 673 | 704 | mV |
 | VGS_off margin | 31 | 25 | 24 | mV |
-| Supply current | 244.8 | 206.0 | 222.3 | uA |
+| Supply current | 245 | 206 | 222 | uA |
 | Highest toggle clock, at least | 446 | 333 | 367 | MHz |
 | Hardened toggle clock, at least | - | - | 57 | MHz |
 
-The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.6% and 3.3%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
+The swing is the smaller of the two outputs' swings between the static states, in track and in hold with either stored value. The VGS_off margin is how far the highest off-side VGS of any pair stays below 0 V in the same states. The supply current is the mean current into the latch's own VDD while it tracks and holds both values, with a fanout of four, given to three significant figures. The toggle clock is the highest clock at which two latches, clocked in antiphase through a cmlbuf_x1 each from a clock that another cmlbuf_x1 shapes, still divide by two with both outputs swinging 450 mV. The hardened toggle clock is the highest clock at which every pair of both latches, of both clock drivers and of the cmlbuf_x1 after the second latch has VGS_off at or below 0 V at the end of every half period. Above it the rule does not hold at the end of every half period, so leakage that dose opens in the off-side devices is not turned off. Both are found by bisection on the logarithm of the clock, to 1.6% and 3.3%, and each states the highest clock that passed. The hardened toggle clock is a nominal figure, because the kit's mismatch models are not applied to it, and it is measured at ss_cold only.
 
 ## Delay
 
-Delays are given in ps to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. An output pair switches as one, so each rising output has its complement falling at the same instant.
+Delays are given in ps, to three significant figures, to the crossing of the output pair, with four cmlbuf_x1 inputs as the load. D to Q is taken in track, while CK is high, from the crossing of the data pair. CK to Q is taken from the rising crossing of the clock pair, with D set up before it. D and CK are each driven by a cmlbuf_x1 that carries no other load and is steered by ideal edges. A driver with a larger fanout gives longer delays. An output pair switches as one, so each rising output has its complement falling at the same instant.
 
 | Arc | Output edge | Fanout | tt | ss | ss_cold |
 | --- | --- | --- | --- | --- | --- |
-| D to Q | rise | 4 | 1200 | 1331 | 1389 |
-| D to Q | fall | 4 | 1191 | 1313 | 1382 |
-| D to Q_N | rise | 4 | 1191 | 1313 | 1382 |
-| D to Q_N | fall | 4 | 1200 | 1331 | 1389 |
-| D_N to Q | rise | 4 | 1200 | 1331 | 1389 |
-| D_N to Q | fall | 4 | 1191 | 1313 | 1382 |
-| D_N to Q_N | rise | 4 | 1191 | 1313 | 1382 |
-| D_N to Q_N | fall | 4 | 1200 | 1331 | 1389 |
-| CK to Q | rise | 4 | 1382 | 1534 | 1529 |
-| CK to Q | fall | 4 | 1388 | 1539 | 1535 |
-| CK to Q_N | rise | 4 | 1388 | 1539 | 1535 |
-| CK to Q_N | fall | 4 | 1382 | 1534 | 1529 |
+| D to Q | rise | 4 | 1200 | 1330 | 1390 |
+| D to Q | fall | 4 | 1190 | 1310 | 1380 |
+| D to Q_N | rise | 4 | 1190 | 1310 | 1380 |
+| D to Q_N | fall | 4 | 1200 | 1330 | 1390 |
+| D_N to Q | rise | 4 | 1200 | 1330 | 1390 |
+| D_N to Q | fall | 4 | 1190 | 1310 | 1380 |
+| D_N to Q_N | rise | 4 | 1190 | 1310 | 1380 |
+| D_N to Q_N | fall | 4 | 1200 | 1330 | 1390 |
+| CK to Q | rise | 4 | 1380 | 1530 | 1530 |
+| CK to Q | fall | 4 | 1390 | 1540 | 1530 |
+| CK to Q_N | rise | 4 | 1390 | 1540 | 1530 |
+| CK to Q_N | fall | 4 | 1380 | 1530 | 1530 |
 
 ## Measurement
 

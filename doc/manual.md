@@ -194,6 +194,10 @@ The slow corners take the worst-case (wcs) resistor and capacitor models.
 | bias_startup | bias.startup_errors | 0 | tt, ss, ss_cold |
 | CELL_tid_swing | tid_CELL.swing_min_mv | at least 450 mV | ss, ss_cold |
 | CELL_tid_errors | tid_CELL.logic_errors | 0 | ss, ss_cold |
+| CELL_tid_vgs_off | tid_CELL.vgs_off_max_mv | at most 0 mV | tt, ss, ss_cold |
+| cmllat_x1_tid_running, cmldff_x1_tid_running | tid_CELL.divider_errors | 0 | ss_cold |
+| bias_tid_error | tid_cmlbuf_x1.bias_error_mv | at most 10 mV | tt, ss, ss_cold |
+| ring_hard_frequency, ring_soft_frequency | ring_hard.frequency_mhz, ring_soft.frequency_mhz | at least 100 MHz | tt, ss, ss_cold |
 | cmlbuf_x1_delay | speed_cmlbuf_x1.delay_ps | at most 300 ps (stretch) | tt |
 | cmldff_x1_toggle | speed_cmldff_x1.toggle_ghz | at least 1.0 GHz (stretch) | tt |
 
@@ -205,7 +209,7 @@ signoff/polder.toml adds rows of the library's own for the shifter bypass of eac
 | CELL_bypass_max | bypass_CELL.bypass_max_ff | at most 110% of the drawn value (462 fF and 594 fF) |
 | CELL_bypass_cross | bypass_CELL.cross_ff | at most 10 fF |
 
-CELL stands for each logic cell of the full library (cmlbuf_x1, cmlbuf_x2, cmllat_x1, cmland2_x1, cmlxor2_x1, cmlmux2_x1, cmlmux2_x2 and cmldff_x1). cml2cmos_x1 has a VGS_off row and a dose error row. A stretch row is printed and gates nothing.
+CELL stands for each logic cell of the full library (cmlbuf_x1, cmlbuf_x2, cmllat_x1, cmland2_x1, cmlxor2_x1, cmlmux2_x1, cmlmux2_x2 and cmldff_x1). cml2cmos_x1 has a VGS_off row and dose error and dose VGS_off rows. The ring rows judge the routed rings of the demonstrators on their extracted netlists. A stretch row is printed and gates nothing.
 
 ### Benches
 
@@ -272,11 +276,21 @@ Every sg13_lv device takes a source in series with its gate, so that it sees its
 
 The offset is solved with the source and the bulk at 0 V. In a cell the off switch's source sits on the tail, 0.2 to 0.4 V above the bulk, so the body effect leaves each edge a fraction of the step's current there (about a third at VGS_off = 0 V and ss_cold, in the runs of design review D2).
 
-tid_CELL runs `tclsh tools/tid.tcl bench CELL` as a signoff command bench, whose $SIGNOFF_NETLIST holds the cell, cmlbuf_x1 and cmlbias. For each step it writes a deck from benches/tid/static_CELL.sp, in which the cmlbias, the driver, the cell and its load all stand at that step, and reads the swing, VGS_off, the wrong outputs over the static states, VBN and the current of a copy of the tail at the same step. The twins run their family's deck with the twin under test. For cmllat_x1 the same step also runs a divide-by-two (benches/tid/divider_cmllat_x1.sp) at the hardened toggle clock that the datasheet states at ss_cold, which must divide with 450 mV, and a step at which it does not counts one error. The bench prints a line for each step and element, and swing_min_mv and logic_errors of the gate-controlled element for the rows CELL_tid_swing and CELL_tid_errors.
+tid_CELL runs `tclsh tools/tid.tcl bench CELL` as a signoff command bench, whose $SIGNOFF_NETLIST holds the cell, cmlbuf_x1 and cmlbias. For each step it writes a deck from benches/tid/static_CELL.sp, in which the cmlbias, the driver, the cell and its load all stand at that step, and reads the swing, VGS_off, the wrong outputs over the static states, VBN and the current of a copy of the tail at the same step. The twins run their family's deck with the twin under test. The static decks also read the two inputs of the cmlbias OTA (its nets reference and replica_gate), whose difference stays small while the bias loop regulates. For cmllat_x1 the same step also runs a divide-by-two (benches/tid/divider_cmllat_x1.sp) at the hardened toggle clock that the datasheet states at ss_cold, which must divide with 450 mV. The bench prints a line for each step and element, and these figures of the gate-controlled element over the steps.
 
-tid_cmlbuf_x1 is a bench of signoff/polder.toml, so `signoff run` judges the rows cmlbuf_x1_tid_swing and cmlbuf_x1_tid_errors at ss and ss_cold on every landing, with the gate-controlled element alone. signoff/tid.toml includes signoff/polder.toml and adds tid_cmllat_x1 and the twins' benches. `make tid` runs all four at ss, ss_cold and tt with both elements (TID_VARIANTS) and writes doc/tid.md, which says that it is generated. tid_cmllat_x1 took 901 s at ss and 791 s at ss_cold in `make tid`, with eight runs sharing eight cores, mostly in the running divider, and CI on 2 cores has no room for it yet, so its rows stay on the pending list.
+| Figure | Meaning | Row |
+|---|---|---|
+| swing_min_mv | the least static swing | CELL_tid_swing |
+| logic_errors | the wrong static outputs | CELL_tid_errors |
+| vgs_off_max_mv | the highest static VGS_off | CELL_tid_vgs_off |
+| bias_error_mv | the largest difference of the OTA inputs | bias_tid_error |
+| divider_errors | the steps at which the divider fails to divide with 450 mV, for cmllat_x1 | cmllat_x1_tid_running, at ss_cold only |
 
-In `make tid` of this tree (doc/tid.md) both cells keep their logic and more than 450 mV at every step at ss and ss_cold with the gate-controlled element. The least swings are 564.6 mV (ss) and 493.7 mV (ss_cold) for cmlbuf_x1 and 560.5 mV and 488.0 mV for cmllat_x1, all at step 3, and the divider divides at 57 MHz at every step with at least 472.5 mV. VBN falls with each step (391.7 to 229.3 mV at ss_cold), and the tail current falls up to step 3 and rises again at step 4. The inverted-source rule does not hold at every step. The worst VGS_off of cmllat_x1 reaches -0.3 mV at step 2 and +11.2 mV at step 3 at ss_cold, and +35.0 mV at step 4 at tt, with the drivers steered to the rail. With a clock driver fed by a CML cell the rule fails at ss_cold from step 1 (``miss:design:tid_vgs_off`` in signoff/pending).
+tid_cmlbuf_x1 is a bench of signoff/polder.toml, so `signoff run` judges the rows cmlbuf_x1_tid_swing and cmlbuf_x1_tid_errors at ss and ss_cold, and cmlbuf_x1_tid_vgs_off and bias_tid_error at tt, ss and ss_cold, on every landing, with the gate-controlled element alone. signoff/tid.toml includes signoff/polder.toml and adds tid_cmllat_x1 and the twins' benches. `make tid` runs all four at ss, ss_cold and tt with both elements (TID_VARIANTS) and writes doc/tid.md, which says that it is generated. tid_cmllat_x1 took 883 s at ss, 768 s at ss_cold and 1462 s at tt in the `make tid` of doc/tid.md, with eight runs sharing eight cores, mostly in the running divider, and CI on 2 cores has no room for it yet, so its rows stay on the pending list.
+
+In `make tid` of this tree (doc/tid.md) both cells keep their logic and more than 450 mV at every step at ss and ss_cold with the gate-controlled element. The least swings are 564.6 mV (ss) and 493.7 mV (ss_cold) for cmlbuf_x1 and 560.5 mV and 488.0 mV for cmllat_x1, all at step 3, and the divider divides at 57 MHz at every step with at least 472.5 mV. VBN falls with each step (391.7 to 229.3 mV at ss_cold), and the tail current falls up to step 3 and rises again at step 4. The inverted-source rule does not hold at every step. The worst VGS_off of cmllat_x1 reaches -0.3 mV at step 2 and +11.2 mV at step 3 at ss_cold, and +35.0 mV at step 4 at tt, with the drivers steered to the rail, and that of cmlbuf_x1 reaches +2.6 mV at step 4 at tt. With a clock driver fed by a CML cell the rule fails for cmllat_x1 at ss_cold from step 1 (``miss:design:tid_vgs_off`` in signoff/pending). The inputs of the cmlbias OTA stay within 2.8 mV of each other up to step 3 at every corner, and part by 61.6 to 113.2 mV at step 4, where the bias loop no longer regulates (``miss:design:tid_bias``).
+
+At step 4 and tt the static deck of cmlbuf_x1 has a second operating point (VBN 204.7 mV, VGS_off -28.5 mV), which source stepping finds. ngspice's default operating point, which the bench takes, is the failing one (VBN 243.6 mV, VGS_off +2.6 mV), and on the extracted netlist a 100 mV dip of VDD moves the circuit from the second point to it. On the schematic netlists the second point holds after the same dip (design review E5).
 
 ### Faults
 
@@ -299,6 +313,8 @@ The tcltest files under tests/ cover the template reader, the device wrappers, t
 The measured figures of cmlbuf_x1 (swing, VGS_off margin, supply current, highest data rate and delays at tt, ss and ss_cold on the extracted netlist) are in the cmlbuf_x1 datasheet, sections Characteristics and Delay. `make sim` made them, and the datasheet's section Measurement lists the runs. The Verilog model of cmlbuf_x1 takes its specify delays from the same table, and the models of the twins are written by hand.
 
 The figures of cmllat_x1 (swing, VGS_off margin, supply current, the highest clock of a divide-by-two, and the D to Q and CK to Q delays) are in the cmllat_x1 datasheet, made by the same `make sim`, and its Verilog model takes its specify delays from that table.
+
+The datasheets give delays and supply currents to three significant figures. signoff's extraction can number the nets of cmllat_x1 and cmlbias otherwise from one run to the next, with the same devices, resistors and capacitors. Between `make sim` in a fresh clone and a second `signoff sim` of speed_cmllat_x1 at ss in another clone, that moved the D to Q rise delay from 1331.46 to 1331.37 ps, so a fourth figure does not repeat. The Verilog models keep 1 ps.
 
 The central cells are drawn for the targets below, on the netlist that `signoff extract` writes. The figures are from `make sim` on the landed cells (speed_cmlbuf_x1, speed_cmllat_x1, hardened_cmllat_x1 and the dc benches) and from the LEF. The mismatch figure is from 30 samples of the kit's mismatch models at ss_cold (`signoff sim --samples 30` of dc_cmlbuf_x1 and dc_cmllat_x1), which CI does not run.
 
@@ -327,4 +343,4 @@ The areas below are the sizes in the committed LEF files, which polder::views wr
 
 ## Not built yet
 
-signoff/pending lists what is not built yet and the figures that are not met. This covers the remaining cells (the x2 drives, the two-input cells, the flip-flop, cml2cmos_x1 with its Liberty, fill and the abutment cell), the total-dose bench of cmllat_x1 in `signoff run`, the upset study, the extra corners, the demonstrators, the pin-access check and the fault that waits for the multiplexer. The specification rows of those cells and studies stay in the locked limits and are listed there as pending. The stretch delay goal of cmlbuf_x1 is not met and is listed there as well. `make test` prints the whole list.
+signoff/pending lists what is not built yet and the figures that are not met. This covers the remaining cells (the x2 drives, the two-input cells, the flip-flop, cml2cmos_x1 with its Liberty, fill and the abutment cell), the total-dose bench of cmllat_x1 in `signoff run`, the upset study, the extra corners, the demonstrators, the pin-access check and the fault that waits for the multiplexer. The specification rows of those cells and studies stay in the locked limits and are listed there as pending. The stretch delay goal of cmlbuf_x1 and the dose rows that the present cells miss (cmlbuf_x1_tid_vgs_off, cmllat_x1_tid_vgs_off and bias_tid_error) are listed there as well. `make test` prints the whole list.
