@@ -20,13 +20,6 @@ namespace eval tid_test {
         return $text
     }
 
-    proc read_file {path} {
-        set fd [open $path]
-        set text [read $fd]
-        close $fd
-        return $text
-    }
-
     # a header as signoff writes it for a command bench: the corner's libraries, temperature and supply
     proc header {corner} {
         variable scratch
@@ -237,7 +230,7 @@ namespace eval tid_test {
     # netlists of a signoff run, which make test writes before the unit tests.
     ::test tid-bias-nodes-extracted {the named OTA input nodes of the extracted cmlbias equal its finger gates at DC} -body {
         variable scratch
-        set netlist [read_file [file join $::root build signoff polder netlists cmlbias.spice]]
+        set netlist [tid::read_file [file join $::root build signoff polder netlists cmlbias.spice]]
         set gates {reference {} replica_gate {}}
         foreach line [split $netlist \n] {
             if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain gate source]
@@ -281,10 +274,10 @@ namespace eval tid_test {
     ::test tid-bias-error-second {the bias error of a step deck equals the OTA inputs' difference of a second deck within 1%} -body {
         variable spec
         variable scratch
-        set cells [join [list [read_file [file join $::root cells cmlbias.cdl]] \
-            [read_file [file join $::root cells cmlbuf_x1.cdl]]] \n]
+        set cells [join [list [tid::read_file [file join $::root cells cmlbias.cdl]] \
+            [tid::read_file [file join $::root cells cmlbuf_x1.cdl]]] \n]
         set template [string map {@dut@ cmlbuf_x1 @inner@ {}} \
-            [read_file [file join $::root benches tid static_cmlbuf_x1.sp]]]
+            [tid::read_file [file join $::root benches tid static_cmlbuf_x1.sp]]]
         set header [header tt]
         set step [tid::step $spec 4]
         set offsets [dict get [tid::offsets $header "$cells\n$template" $spec [file join $scratch bias_sweeps]] 4]
